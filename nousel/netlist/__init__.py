@@ -1,0 +1,107 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from nousel.tech.rules import RuleError, check_grid, check_min
+
+ROOT = Path(__file__).resolve().parents[2]
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: int
+    l: int
+
+    @property
+    def model(self):
+        return MODELS[self.kind]
+
+
+@dataclass(frozen=True)
+class SizeTable:
+    cell: str
+    ports: list
+    storage: list
+    devices: dict
+    source: str
+
+    def __getitem__(self, name):
+        return self.devices[name]
+
+
+def _nm(value, what):
+    nm = round(value * 1000)
+    if abs(nm - value * 1000) > 1e-6:
+        raise RuleError("grid", f"{what} of {value} um is not a whole number of nm")
+    return check_grid(nm, what)
+
+
+def _table(path, cell, table):
+    devices = {}
+    for name, row in table.get("device", {}).items():
+        if row["kind"] not in MODELS:
+            raise ValueError(f"{path}: device {name} has unknown kind {row['kind']}")
+        pins = row["pins"]
+        w = check_min(_nm(row["w"], f"{name} width"), "Act.a", f"{name} width")
+        l = check_min(_nm(row["l"], f"{name} length"), "Gat.a", f"{name} length")
+        devices[name] = Device(name, row["kind"], pins["d"], pins["g"], pins["s"], pins["b"], w, l)
+    try:
+        source = path.resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        source = path.name
+    return SizeTable(cell, list(table["ports"]), list(table.get("storage", [])), devices, source)
+
+
+def load_sizes(path):
+    path = Path(path)
+    with path.open("rb") as handle:
+        table = tomllib.load(handle)
+    return _table(path, table["cell"], table)
+
+
+def load_library(path):
+    path = Path(path)
+    with path.open("rb") as handle:
+        table = tomllib.load(handle)
+    return {name: _table(path, name, row) for name, row in table["cell"].items()}
+
+
+def cell_sizes(cell):
+    return load_sizes(ROOT / "cells" / cell / "sizes.toml")
+
+
+_env = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
+
+
+def um(nm):
+    return f"{nm / 1000:g}u"
+
+
+def render_cell(table):
+    return _env.get_template("cell.spice.j2").render(table=table, um=um)
+
+
+def write_table(table, out_dir):
+    out = Path(out_dir) / f"{table.cell}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(render_cell(table))
+    return out
+
+
+def write_cell(cell, out_dir):
+    return write_table(cell_sizes(cell), out_dir)

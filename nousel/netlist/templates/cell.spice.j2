@@ -1,0 +1,6 @@
+* {{ table.cell }}: written by nousel.netlist from {{ table.source }}
+.subckt {{ table.cell }} {{ table.ports | join(' ') }}
+{% for device in table.devices.values() %}
+X{{ device.name }} {{ device.d }} {{ device.g }} {{ device.s }} {{ device.b }} {{ device.model }} w={{ um(device.w) }} l={{ um(device.l) }} ng=1
+{% endfor %}
+.ends {{ table.cell }}

@@ -1,0 +1,5 @@
+from nousel.templates.contacts import poly_contact, via1, via2
+from nousel.templates.mos import geometry_of, nmos_row, pmos_row
+from nousel.templates.tap import ntap, ptap
+
+__all__ = ["nmos_row", "pmos_row", "ntap", "ptap", "poly_contact", "via1", "via2", "geometry_of"]
