@@ -50,11 +50,12 @@ def bottom_stack():
 
 
 def draw_taps(cell, width, height):
-    margin = rule("Act.b") // 2
-    cell.place(ptap, (margin, 0), length=width - 2 * margin, rail=RAIL, net="vss")
-    cell.place(ntap, (margin, height), length=width - 2 * margin, rail=RAIL, net="vdd")
-    cell.port("vss", "Metal1", margin, -RAIL // 2, width - margin, RAIL // 2)
-    cell.port("vdd", "Metal1", margin, height - RAIL // 2, width - margin, height + RAIL // 2)
+    # the ntap stops NW.e inside the cell edge, so its well ends at the cell boundary
+    p_margin, n_margin = rule("Act.b") // 2, rule("NW.e")
+    cell.place(ptap, (p_margin, 0), length=width - 2 * p_margin, rail=RAIL, net="vss")
+    cell.place(ntap, (n_margin, height), length=width - 2 * n_margin, rail=RAIL, net="vdd")
+    cell.port("vss", "Metal1", p_margin, -RAIL // 2, width - p_margin, RAIL // 2)
+    cell.port("vdd", "Metal1", n_margin, height - RAIL // 2, width - n_margin, height + RAIL // 2)
 
 
 def wl_stack(cell, stack, gate_x, via_x):

@@ -1,0 +1,3 @@
+cell = "garbled"
+ports = ["d"
+[device.n0

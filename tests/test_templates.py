@@ -1,0 +1,116 @@
+import pytest
+
+from nousel.tech import RuleError
+from nousel.templates import geometry_of, nmos_row, ntap, pmos_row, ptap
+
+
+def shapes(template, **params):
+    drawing = template.draw(params)
+    return [(rect.layer[0], rect.xy.tolist()) for rect in drawing.elements.values()]
+
+
+@pytest.mark.parametrize("template", [nmos_row, pmos_row])
+def test_width_just_under_minimum_names_act_a(template):
+    with pytest.raises(RuleError) as error:
+        template.draw({"w": [145]})
+    assert error.value.rule == "Act.a"
+
+
+@pytest.mark.parametrize("template", [nmos_row, pmos_row])
+def test_off_grid_width_names_grid(template):
+    with pytest.raises(RuleError) as error:
+        template.draw({"w": [152]})
+    assert error.value.rule == "grid"
+
+
+@pytest.mark.parametrize("template", [nmos_row, pmos_row])
+def test_minimum_width_passes(template):
+    assert any(layer == "GatPoly" for layer, _ in shapes(template, w=[150]))
+
+
+def test_length_just_under_minimum_names_gat_a():
+    with pytest.raises(RuleError) as error:
+        nmos_row.draw({"w": [300], "l": 125})
+    assert error.value.rule == "Gat.a"
+
+
+def test_length_with_gate_edges_off_grid_names_grid():
+    with pytest.raises(RuleError) as error:
+        nmos_row.draw({"w": [300], "l": 135})
+    assert error.value.rule == "grid"
+
+
+def test_short_endcap_names_gat_c():
+    with pytest.raises(RuleError) as error:
+        nmos_row.draw({"w": [300], "poly": [(-325, 400)]})
+    assert error.value.rule == "Gat.c"
+
+
+def test_small_gate_poly_names_gat_e():
+    with pytest.raises(RuleError) as error:
+        nmos_row.draw({"w": [300], "poly": [(-330, 330)]})
+    assert error.value.rule == "Gat.e"
+
+
+def test_contacted_pitch_by_hand():
+    # pitch of a narrow gate: 160 contact + 2 x (70 Gat.d + 70 Cnt.c) + 130 gate = 570
+    # pitch of a 0.30 um gate: 160 contact + 2 x 110 Cnt.f + 130 gate = 510
+    narrow = geometry_of({"w": [150, 150]})
+    wide = geometry_of({"w": [300, 300]})
+    assert narrow.contacts == [255, 825, 1395]
+    assert wide.contacts == [255, 765, 1275]
+    assert narrow.gates == [540, 1110]
+
+
+def test_narrow_gate_pad_clears_poly_by_gat_d():
+    drawing = nmos_row.draw({"w": [150]})
+    poly = [rect.xy for rect in drawing.elements.values() if rect.layer[0] == "GatPoly"][0]
+    pads = [rect.xy for rect in drawing.elements.values()
+            if rect.layer[0] == "Activ" and rect.xy[1][1] - rect.xy[0][1] == 300]
+    assert min(abs(poly[0][0] - pad[1][0]) for pad in pads) == 70
+
+
+def test_pmos_row_has_well_and_implant():
+    layers = {layer for layer, _ in shapes(pmos_row, w=[150])}
+    assert {"NWell", "pSD"} <= layers
+    assert not {"NWell", "pSD"} & {layer for layer, _ in shapes(nmos_row, w=[150])}
+
+
+def test_tap_below_minimum_area_names_act_d():
+    with pytest.raises(RuleError) as error:
+        ptap.draw({"length": 400})
+    assert error.value.rule == "Act.d"
+
+
+def test_tap_just_over_minimum_area_passes():
+    assert shapes(ptap, length=410, rail=300)
+
+
+def test_short_rail_names_m1_d():
+    # 160 nm rail over 560 nm is 0.0896 um2, 565 nm gives 0.0904 um2
+    with pytest.raises(RuleError) as error:
+        ptap.draw({"length": 560, "rail": 160})
+    assert error.value.rule == "M1.d"
+    assert shapes(ptap, length=565, rail=160)
+
+
+def test_off_grid_tap_names_grid():
+    with pytest.raises(RuleError) as error:
+        ntap.draw({"length": 1003})
+    assert error.value.rule == "grid"
+
+
+def test_narrow_rail_names_m1_a():
+    with pytest.raises(RuleError) as error:
+        ptap.draw({"length": 1000, "rail": 150})
+    assert error.value.rule == "M1.a"
+
+
+def test_taps_carry_their_implant_and_well():
+    assert "pSD" in {layer for layer, _ in shapes(ptap, length=1000)}
+    assert "NWell" in {layer for layer, _ in shapes(ntap, length=1000)}
+
+
+def test_unknown_kind_fails():
+    with pytest.raises(ValueError):
+        nmos_row.draw({"kind": "nokit", "w": [150]})
