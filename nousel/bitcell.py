@@ -58,19 +58,20 @@ def draw_taps(cell, width, height):
     cell.port("vdd", "Metal1", n_margin, height - RAIL // 2, width - n_margin, height + RAIL // 2)
 
 
-def wl_stack(cell, stack, gate_x, via_x):
+def wl_stack(cell, stack, gate_x, via_x, pad_bottom=None):
     """Access gate contact below the NMOS row, up to the Metal3 wordline."""
-    y = stack.wl_contact
-    cell.place(poly_contact, (gate_x, y))
+    cell.place(poly_contact, (gate_x, stack.wl_contact))
     low, high = stack.wl_metal
     left = min(gate_x - HALF, via_x - VIA_HALF) - M1_END
     right = max(gate_x + HALF, via_x + VIA_HALF) + M1_END
     cell.rect("Metal1", left, low, right, high)
     half = STACK_PAD // 2
+    bottom = -half if pad_bottom is None else pad_bottom - stack.wl_via
+    landing = (-half, bottom, half, bottom + STACK_PAD)
     enclosed = VIA_HALF + rule("V1.c")
     cell.place(via1, (via_x, stack.wl_via), lower=(-enclosed, -enclosed, enclosed, enclosed),
-               upper=(-half, -half, half, half))
-    cell.place(via2, (via_x, stack.wl_via), lower=(-half, -half, half, half))
+               upper=landing)
+    cell.place(via2, (via_x, stack.wl_via), lower=landing)
 
 
 def wordline(cell, stack, width):

@@ -65,6 +65,8 @@ def build(path):
     cell.place(pmos_row, (0, p_center), w=p_widths, l=length, margin=p_margin, poly=p_poly,
                sd_metal=[None, foot, None])
 
+    cell.rect("prBoundary", 0, 0, width, height)
+
     # taps, well and rails
     draw_taps(cell, width, height)
     cell.rect("NWell", 0, p_bottom - rule("NW.c"), width, height + PAD // 2 + rule("NW.e"))

@@ -1,6 +1,6 @@
-from nousel.bitcell import (CONTACT, FOOT, HALF, M1_END, M1_SPACE, MN_WIDTH, MN_SPACE, PAD, RAIL,
+from nousel.bitcell import (CONTACT, FOOT, HALF, M1_END, M1_SPACE, MN_SPACE, MN_WIDTH, PAD, RAIL,
                             STACK_PAD, VIA, VIA_HALF, bitline, bitline_contact, bottom_stack,
-                            check_aligned, draw_taps, row_reach, wl_stack, wordline)
+                            check_aligned, draw_taps, row_reach, snap, wl_stack, wordline)
 from nousel.layout import CellLayout
 from nousel.netlist import cell_sizes
 from nousel.tech.rules import rule
@@ -18,39 +18,55 @@ def build(path):
     line = CONTACT // 2
     pad = PAD // 2
     end = rule("Gat.c")
+    half = MN_WIDTH // 2
+    enclosed = VIA_HALF + rule("V1.c")
+    inside = (-enclosed, -enclosed, enclosed, enclosed)
+    foot = (-FOOT // 2, -HALF, FOOT // 2, HALF)
 
-    # nmos row in three diffusions: bl-pn, dn-vss-dnb, pnb-blb
-    left = geometry_of({"w": [n3.w], "l": length, "margin": margin})
-    middle = geometry_of({"w": [n1.w, n2.w], "l": length, "margin": margin})
-    right = geometry_of({"w": [n4.w], "l": length, "margin": margin})
-    middle_x = left.width
-    right_x = left.width + middle.width
-    width = right_x + right.width
-    bl_x, pn_x = left.contacts
-    dn_x, vss_x, dnb_x = (middle_x + x for x in middle.contacts)
-    pnb_x, blb_x = (right_x + x for x in right.contacts)
-    wl_left = left.gates[0]
-    dnb_gate, dn_gate = (middle_x + x for x in middle.gates)
-    wl_right = right_x + right.gates[0]
-    n_widths = [n3.w, n1.w, n2.w, n4.w]
-    n_reach = row_reach(n_widths)
-    n_center = stack.n_bottom + n_reach
-    n_top = n_center + n_reach
-
-    # pmos row: dn-cal-pn-dnb-vdd-dn-pnb-cal-dnb, its inverter gates over the pull-downs
+    # pmos row sets the width: dn-cal-pn-dnb-vdd-dn-pnb-cal-dnb
     p_widths = [p3.w, p1.w, p2.w, p4.w]
-    bare = geometry_of({"w": p_widths, "l": length, "margin": 0})
-    p_margin = dnb_gate - bare.gates[1]
-    p_row = geometry_of({"w": p_widths, "l": length, "margin": p_margin})
-    check_aligned("pull-up and pull-down gates", p_row.gates[1:3], [dnb_gate, dn_gate])
-    if p_row.width != width:
-        raise ValueError(f"pmos row of {p_row.width} nm and nmos row of {width} nm differ")
+    p_row = geometry_of({"w": p_widths, "l": length, "margin": margin})
+    width = p_row.width
     p_dn_x, p_pn_x, vdd_x, p_pnb_x, p_dnb_x = p_row.contacts
-    cal_left, _, _, cal_right = p_row.gates
+    cal_left, dnb_gate, dn_gate, cal_right = p_row.gates
     p_reach = row_reach(p_widths)
 
+    # access row at the bottom: bl-wl-pn at the left edge, pnb-wl-blb at the right
+    access = geometry_of({"w": [n3.w], "l": length, "margin": margin})
+    access_right = geometry_of({"w": [n4.w], "l": length, "margin": margin})
+    right_x = width - access_right.width
+    bl_x, pn_x = access.contacts
+    pnb_x, blb_x = (right_x + x for x in access_right.contacts)
+    wl_left, wl_right = access.gates[0], right_x + access_right.gates[0]
+    a_reach = row_reach([n3.w, n4.w])
+    a_center = stack.n_bottom + a_reach
+    a_top = a_center + a_reach
+
+    # pull-down row under the inverter gates: dn-vss-dnb
+    bare = geometry_of({"w": [n1.w, n2.w], "l": length, "margin": 0})
+    pd_margin = dnb_gate - bare.gates[0]
+    pd_row = geometry_of({"w": [n1.w, n2.w], "l": length, "margin": pd_margin})
+    check_aligned("pull-up and pull-down gates", pd_row.gates, [dnb_gate, dn_gate])
+    dn_x, vss_x, dnb_x = pd_row.contacts
+    pd_reach = row_reach([n1.w, n2.w])
+
+    # the access source pads reach up so that the Metal2 jumpers clear the wordline pads
+    source_top = snap(-(-rule("M1.d") // FOOT)) - HALF
+    source_pad = (-FOOT // 2, -HALF, FOOT // 2, source_top)
+    # wordline pads keep Mn.b to the mirrored row below
+    wl_pad_bottom = max(snap(-(-MN_SPACE // 2)), stack.wl_via + VIA_HALF + rule("Vn.c") - STACK_PAD)
+    wl_pad_top = wl_pad_bottom + STACK_PAD
+    low_via = max(wl_pad_top + MN_SPACE + rule("Mn.c1"), a_center - HALF + rule("V1.c1"))
+    if low_via + VIA + rule("V1.c1") > a_center + source_top:
+        raise ValueError("the pn jumper via does not fit on its source pad")
+    pd_bottom = max(a_top + rule("Act.b"),
+                    a_center + source_top + M1_SPACE - rule("Cnt.c"),
+                    a_center + HALF + rule("M1.c1") + M1_SPACE - rule("Cnt.c"))
+    pd_center = pd_bottom + pd_reach
+    pd_top = pd_center + pd_reach
+
     # cross-coupling tracks: d takes dn to the dn gate, e takes dnb to the dnb gate
-    d_bottom = max(n_top + rule("Cnt.e"), n_top + M1_SPACE)
+    d_bottom = max(pd_top + rule("Cnt.e"), pd_center + HALF + M1_SPACE)
     d_x = dnb_x - line - M1_SPACE - M1_END - HALF
     e_x = d_x - pad - rule("Gat.b") - pad
     e_bottom = d_bottom + CONTACT + M1_SPACE
@@ -59,7 +75,7 @@ def build(path):
     p_center = p_bottom + p_reach
     p_top = p_center + p_reach
 
-    # cal gate contacts above the pmos row, clear of its contact metal
+    # cal gate contacts above the pmos row
     cal_bottom = max(p_top + rule("Cnt.e"), p_top + M1_SPACE)
     cal_metal = (cal_bottom, cal_bottom + VIA + 2 * rule("V1.c") + 10)
     cal_y = cal_bottom + HALF
@@ -68,84 +84,81 @@ def build(path):
                      p_center + max(p_widths) // 2 + rule("pSD.i") + rule("pSD.d1"))
     height = tap_bottom + pad
 
-    # gate poly
-    poly_low = stack.wl_contact - pad - n_center
-    shared = [(-w // 2 - end, p_center + max(p_widths) // 2 + end - n_center) for w in (n1.w, n2.w)]
-    foot = (-FOOT // 2, -HALF, FOOT // 2, HALF)
-    source_pad = (-200, -HALF, 200, pad)
-    cell.place(nmos_row, (0, n_center), w=[n3.w], l=length, margin=margin,
+    # devices
+    poly_low = stack.wl_contact - pad - a_center
+    cell.place(nmos_row, (0, a_center), w=[n3.w], l=length, margin=margin,
                poly=[(poly_low, n3.w - n3.w // 2 + end)], sd_metal=[foot, source_pad])
-    cell.place(nmos_row, (middle_x, n_center), w=[n1.w, n2.w], l=length, margin=margin,
-               poly=shared, sd_metal=[foot] * 3)
-    cell.place(nmos_row, (right_x, n_center), w=[n4.w], l=length, margin=margin,
+    cell.place(nmos_row, (right_x, a_center), w=[n4.w], l=length, margin=margin,
                poly=[(poly_low, n4.w - n4.w // 2 + end)], sd_metal=[source_pad, foot])
+    shared_top = p_center + max(p_widths) // 2 + end - pd_center
+    shared = [(-w // 2 - end, shared_top) for w in (n1.w, n2.w)]
+    cell.place(nmos_row, (0, pd_center), w=[n1.w, n2.w], l=length, margin=pd_margin,
+               poly=shared, sd_metal=[foot] * 3)
     cal_top = cal_y + pad - p_center
     p_poly = [(-p3.w // 2 - end, cal_top)]
-    p_poly += [(low + n_center - p_center, high + n_center - p_center) for low, high in shared]
+    p_poly += [(low + pd_center - p_center, high + pd_center - p_center) for low, high in shared]
     p_poly += [(-p4.w // 2 - end, cal_top)]
     lines = (-line, -HALF - M1_END, line, HALF + M1_END)
-    cell.place(pmos_row, (0, p_center), w=p_widths, l=length, margin=p_margin, poly=p_poly,
+    cell.place(pmos_row, (0, p_center), w=p_widths, l=length, margin=margin, poly=p_poly,
                sd_metal=[lines, (-pad, -pad, pad, pad), foot, (-pad, -pad, pad, pad), lines])
 
-    # taps, well and rails
+    cell.rect("prBoundary", 0, 0, width, height)
+
+    # taps, well and supplies
     draw_taps(cell, width, height)
     cell.rect("NWell", 0, p_bottom - rule("NW.c"), width, height + pad + rule("NW.e"))
-    cell.rect("Metal1", vss_x - line, 0, vss_x + line, n_center + HALF)
+    cell.rect("Metal1", vss_x - line, 0, vss_x + line, pd_center + HALF)
     cell.rect("Metal1", vdd_x - line, p_center - HALF, vdd_x + line, height)
 
-    # dn: nmos drain up to track d, over to the pmos pass device and the dn gate
+    # dn: pull-down drain up to track d, over to the pass device and the dn gate
     d_top = d_bottom + CONTACT
-    cell.rect("Metal1", dn_x - line, n_center - HALF, dn_x + line, d_top)
+    cell.rect("Metal1", dn_x - line, pd_center - HALF, dn_x + line, d_top)
     cell.rect("Metal1", p_dn_x - line, d_bottom, d_x + HALF + M1_END, d_top)
     cell.rect("Metal1", p_dn_x - line, d_bottom, p_dn_x + line, p_center + HALF + M1_END)
     cell.place(poly_contact, (d_x, d_bottom + HALF))
     cell.label("dn", "Metal1", (p_dn_x + d_x) // 2, d_bottom + HALF)
 
-    # dnb: the mirror image on track e
+    # dnb: the same on track e
     e_top = e_bottom + CONTACT
-    cell.rect("Metal1", dnb_x - line, n_center - HALF, dnb_x + line, e_top)
+    cell.rect("Metal1", dnb_x - line, pd_center - HALF, dnb_x + line, e_top)
     cell.rect("Metal1", e_x - HALF - M1_END, e_bottom, p_dnb_x + line, e_top)
     cell.rect("Metal1", p_dnb_x - line, e_bottom, p_dnb_x + line, p_center + HALF + M1_END)
     cell.place(poly_contact, (e_x, e_bottom + HALF))
     cell.label("dnb", "Metal1", (dnb_x + p_dnb_x) // 2, e_bottom + HALF)
 
-    # pn and pnb: Metal2 jumpers from the access sources to the pmos, across tracks d and e
-    via_low = n_center + pad - rule("V1.c") - VIA
-    via_high = p_bottom + rule("V1.c")
-    jog = (d_bottom + e_top) // 2
-    half = MN_WIDTH // 2
+    # pn and pnb: Metal2 from the access sources straight up to the pmos row
+    high_via = p_bottom + rule("V1.c")
     for n_x, p_x, net in ((pn_x, p_pn_x, "pn"), (pnb_x, p_pnb_x, "pnb")):
-        enclosed = VIA_HALF + rule("V1.c")
-        inside = (-enclosed, -enclosed, enclosed, enclosed)
-        cell.place(via1, (n_x, via_low + VIA_HALF), lower=inside)
-        cell.place(via1, (p_x, via_high + VIA_HALF), lower=inside)
-        cell.rect("Metal2", n_x - half, via_low - rule("Mn.c1"), n_x + half, jog + half)
-        cell.rect("Metal2", min(n_x, p_x) - half, jog - half, max(n_x, p_x) + half, jog + half)
-        cell.rect("Metal2", p_x - half, jog - half, p_x + half, via_high + VIA + rule("Mn.c1"))
-        cell.label(net, "Metal2", (n_x + p_x) // 2, jog)
+        cell.place(via1, (n_x, low_via + VIA_HALF), lower=inside)
+        cell.place(via1, (p_x, high_via + VIA_HALF), lower=inside)
+        cell.rect("Metal2", min(n_x, p_x) - half, low_via - rule("Mn.c1"),
+                  max(n_x, p_x) + half, high_via + VIA + rule("Mn.c1"))
+        cell.label(net, "Metal2", n_x, (d_bottom + e_top) // 2)
 
     # cal: both pass gates up to one Metal2 line down the middle of the cell
-    cal_x = width // 2
-    metal_width = -(-rule("M1.d") // (cal_metal[1] - cal_metal[0]))
-    metal_width += metal_width % 10
-    for x in (cal_left, cal_right):
+    metal_width = snap(-(-rule("M1.d") // (cal_metal[1] - cal_metal[0])) // 2) * 2
+    cal_via = (cal_metal[0] + cal_metal[1]) // 2
+    # the contacts sit inboard of their gates so that the cal strap clears the bitlines
+    cal_contact = max(cal_left, bl_x + half + MN_SPACE + rule("Mn.c1") + VIA_HALF)
+    cal_contacts = (cal_contact, width - cal_contact)
+    for x in cal_contacts:
         cell.place(poly_contact, (x, cal_y))
         cell.rect("Metal1", x - metal_width // 2, cal_metal[0], x + metal_width // 2, cal_metal[1])
-        enclosed = VIA_HALF + rule("V1.c")
-        cell.place(via1, (x, (cal_metal[0] + cal_metal[1]) // 2), lower=(-enclosed, -enclosed, enclosed, enclosed),
+        cell.place(via1, (x, cal_via), lower=inside,
                    upper=(-VIA_HALF - rule("Mn.c1"), -half, VIA_HALF + rule("Mn.c1"), half))
-    cal_via = (cal_metal[0] + cal_metal[1]) // 2
-    cell.rect("Metal2", cal_left - VIA_HALF - rule("Mn.c1"), cal_via - half,
-              cal_right + VIA_HALF + rule("Mn.c1"), cal_via + half)
-    bitline(cell, "cal", cal_x, height)
+    if abs(cal_contact - cal_left) >= PAD // 2 + length // 2:
+        raise ValueError("the cal contacts are too far from their gates")
+    cell.rect("Metal2", cal_contacts[0] - VIA_HALF - rule("Mn.c1"), cal_via - half,
+              cal_contacts[1] + VIA_HALF + rule("Mn.c1"), cal_via + half)
+    bitline(cell, "cal", vdd_x, height)
 
     # wordline and bitlines
     for x, net in ((bl_x, "bl"), (blb_x, "blb")):
-        bitline_contact(cell, x, n_center)
+        bitline_contact(cell, x, a_center)
         bitline(cell, net, x, height)
-    via_x = max(pn_x + half + MN_SPACE, bl_x + half + MN_SPACE) + STACK_PAD // 2
-    wl_stack(cell, stack, wl_left, via_x)
-    wl_stack(cell, stack, wl_right, width - via_x)
+    via_x = bl_x + half + MN_SPACE + STACK_PAD // 2
+    wl_stack(cell, stack, wl_left, via_x, pad_bottom=wl_pad_bottom)
+    wl_stack(cell, stack, wl_right, width - via_x, pad_bottom=wl_pad_bottom)
     wordline(cell, stack, width)
     return cell.export(path), (width, height)
 
