@@ -1,0 +1,136 @@
+Design review
+=============
+
+This table follows every finding of the plan's design review (Design review of the plan,
+findings R1 to R11) and the findings made while building the project (N1 onwards). Each row
+gives the case that fails, its severity, the fix or the reason there is none, and the test or
+run that covers it. Where that test does not exist yet, the row names the step of the order
+of work (Nousel architecture, Order of work) that builds it, and signoff/pending lists the
+missing part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - In a write of group k the three other groups keep Mgnd on, so a plain inverter with its
+       NMOS source on VN sees 0.54 V of gate drive and drains VN out of its band.
+     - serious
+     - Every gate in the VN domain is driven by a cross-coupled level shifter whose low
+       output is VN.
+     - Not built yet: cal bench with the other three groups at ground (row cal_settle), a VN
+       overshoot figure and the tile pattern at FF 85 C, in step 6 (CAL driver) and step 7
+       (tile). Pending: nousel:cell:cal_driver, nousel:bench:cal, nousel:bench:pattern.
+   * - R2
+     - With CAL at ground a 10 ns pulse does not write the cell at TT or SS -40 C, although
+       the DC write margin with VPP alone is 203 mV.
+     - serious
+     - Both assists are used and the CAL level is the one that must hold in a timed write;
+       stretch row write_pulse.
+     - Not built yet: write_pulse bench at five corners, in step 3 (Every bench of the two
+       cells on the extracted layouts). Pending: nousel:bench:write_pulse.
+   * - R3
+     - Magic's extraction for this kit gives no well capacitance, so a boost capacitor sized
+       on the extracted netlist alone reaches only 1.15 VDD.
+     - serious
+     - The generators write the well junctions beside the extracted netlist in the driver and
+       tile benches.
+     - Not built yet: wordline and cal benches with the well elements and a hand calculation
+       of the well capacitance, in steps 5 and 6. Pending: nousel:bench:wordline,
+       nousel:bench:cal.
+   * - R4
+     - The 8T NMOS row needs seven contacts in three diffusions, so a two-row 8T is 1.38
+       times the 6T by width alone.
+     - serious
+     - Both cells are counted from stick diagrams and the 8T is drawn in three rows, which
+       brings its width to 1.04 times the 6T (Bitcell stick diagrams).
+     - Goal area_ratio_8t_6t in signoff/sram8t.toml, met at 1.469 in the run
+       ``signoff run signoff/sram8t.toml`` of 2026-12-23; the counted widths and pitches in
+       Bitcell stick diagrams.
+   * - R5
+     - Unselected WL driver PMOS gates at VDD leak at FF 85 C and VPPN droops out of its
+       band within 50 ns.
+     - minor
+     - The unselected driver PMOS gates and the switch gate are driven to VPPN.
+     - Not built yet: wordline bench at FF 85 C (row wl_boost), step 5. Pending:
+       nousel:cell:wl_driver, nousel:bench:wordline.
+   * - R6
+     - The access leakage of 15 unselected cells was budgeted four times low (334 pA a cell
+       at FF 85 C).
+     - minor
+     - Budget corrected.
+     - Not built yet: read bench with 15 cells storing the leaking value (row read_swing) at
+       FF 85 C, step 3. Pending: sram8t:spec:read_swing, nousel:bench:read.
+   * - R7
+     - Any ngspice error voids a run, so a broken 6T deck would void binding 8T rows printed by
+       the same deck.
+     - minor
+     - The 6T and 8T have separate benches.
+     - The hold SNM is measured by two decks, hold (8T) and hold_6t (6T), each its own
+       [[bench]] in signoff/sram8t.toml. The unit test that renders each deck alone is built
+       with the remaining benches in step 3.
+   * - R8
+     - A cut tap-to-diffusion spacing cannot show on a lone tap.
+     - minor
+     - The fault is planted in the tap template and judged by DRC in the sram8t
+       configuration, where the half-taps meet the MOS rows.
+     - Not built yet: [[fault]] tap_spacing_cut, step 8. Pending:
+       nousel:fault:tap_spacing_cut.
+   * - R9
+     - The fourfold pull-up fault survives (write margin about 258 mV with it) and its
+       pending row blocks a release.
+     - minor
+     - Confirmed as a listed miss with its figure and the analysis in the fault report. The
+       design is not weakened.
+     - Not built yet: [[fault]] pullup_4x and the fault report, step 8. Pending:
+       nousel:fault:pullup_4x, nousel:doc:fault_report.
+   * - R10
+     - Cvn counted one CAL line, although a group drives columns k and k+4.
+     - minor
+     - Cvn counts both lines and the isolated well; Cb budget about 0.5 pF.
+     - Not built yet: cal bench with two 8-cell CAL lines, step 6. Pending:
+       nousel:bench:cal.
+   * - R11
+     - The extracted 16-cycle pattern at five corners may not fit 60 minutes of CI on 2
+       cores.
+     - minor
+     - The pattern bench is timed as soon as the tile exists and bounded to fit.
+     - Not built yet: CI wall time with the tile, step 7. This step's CI wall time is given
+       in its closing note.
+   * - N1
+     - signoff's analog kind refuses signoff/primitives.toml, which holds only stretch rows
+       because the primitives specification has no binding row ("no binding row is measured
+       by a bench").
+     - minor
+     - None in the project: the configuration keeps its stretch rows and the item stays open
+       as a tool row.
+     - Pending row primitives:spec (tool). The stretch rows are printed on every run.
+   * - N2
+     - signoff's lvs refuses the lone ptap and ntap instances because their schematics hold
+       no device.
+     - minor
+     - None in the project: the taps are matched inside prim_nmos and prim_pmos, whose bulk
+       and n-well they tie.
+     - lvs of prim_nmos and prim_pmos in signoff/primitives.toml; pending rows
+       primitives:lvs:prim_ptap and primitives:lvs:prim_ntap (tool).
+   * - N3
+     - laygo2 0.6.9 writes instances without their transform, drops paths and texts without
+       an error, and its transform combination gives MXY for MX after MY.
+     - serious
+     - nousel/gds.py writes the design through klayout.db with the transform of every
+       instance and raises on any object it does not handle.
+     - tests/test_gds.py: hand-computed coordinates under R0, MX, MY, R180 and the other
+       transforms, arrays, shared cells and the error cases.
+   * - N4
+     - The area that signoff reports is the bounding box of the lone cell, which holds the
+       outer tap halves and, for the 8T, the n-well and pSD enclosure of the PMOS row beyond
+       the cell sides, so it overstates the array area of the 8T more than that of the 6T.
+     - minor
+     - None: the goal is judged on signoff's figure. Bitcell stick diagrams gives the cell
+       pitch areas beside it.
+     - Goal area_ratio_8t_6t (1.469) and the pitch ratio (1.34) in Bitcell stick diagrams.
