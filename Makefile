@@ -1,0 +1,47 @@
+PDK_ROOT ?= /opt/pdk
+PDK = ihp-sg13g2
+export PDK_ROOT PDK
+
+PYTHON ?= python3
+VENV = .venv
+VENV_PYTHON = $(VENV)/bin/python
+VENV_STAMP = $(VENV)/.installed
+
+BUILD = build
+SOURCES = $(shell find nousel cells -name '*.py' -o -name '*.toml' -o -name '*.j2')
+BUILD_STAMP = $(BUILD)/.built
+
+SIGNOFF_CONFIGS = signoff/primitives.toml signoff/sram8t.toml
+
+.PHONY: all venv build test signoff clean
+
+all: build
+
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP): requirements.txt pyproject.toml
+	test -x $(VENV_PYTHON) || $(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install -r requirements.txt
+	$(VENV_PYTHON) -m pip install --no-deps --no-build-isolation -e .
+	touch $@
+
+build: $(BUILD_STAMP)
+
+$(BUILD_STAMP): $(VENV_STAMP) $(SOURCES)
+	$(VENV_PYTHON) -m nousel.build --out $(BUILD)
+	touch $@
+
+test: $(VENV_STAMP)
+	$(VENV_PYTHON) -m pytest -q
+
+# run every configuration whole before failing, so each verdict is printed
+signoff: $(BUILD_STAMP)
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)
