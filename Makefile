@@ -22,7 +22,6 @@ venv: $(VENV_STAMP)
 $(VENV_STAMP): requirements.txt pyproject.toml
 	test -x $(VENV_PYTHON) || $(PYTHON) -m venv $(VENV)
 	$(VENV_PYTHON) -m pip install -r requirements.txt
-	$(VENV_PYTHON) -m pip install --no-deps --no-build-isolation -e .
 	touch $@
 
 build: $(BUILD_STAMP)

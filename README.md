@@ -4,7 +4,7 @@ Nousel is a Python library of layout primitives for the IHP SG13G2 process, buil
 
 ## Building
 
-`make` builds every layout and netlist from source. It creates the Python environment `.venv` with `python3 -m venv` when it is missing, installs the pinned packages of requirements.txt and the project itself in editable mode (with the setuptools that the environment already holds, so nothing unpinned is fetched), and then runs `python -m nousel.build --out build`. The environment is reinstalled whenever requirements.txt or pyproject.toml is newer than the stamp in `.venv`, and the cells are rebuilt whenever a source under nousel/ or cells/ changes.
+`make` builds every layout and netlist from source. It creates the Python environment `.venv` with `python3 -m venv` when it is missing, installs the pinned packages of requirements.txt, and then runs `python -m nousel.build --out build`. The environment is reinstalled whenever requirements.txt or pyproject.toml is newer than the stamp in `.venv`, and the cells are rebuilt whenever a source under nousel/ or cells/ changes.
 
 | cell | layout | schematic |
 |---|---|---|
@@ -19,7 +19,7 @@ Nousel is a Python library of layout primitives for the IHP SG13G2 process, buil
 | `make signoff` | builds, then runs `signoff run` on both sign-off configurations |
 | `make clean` | removes build/ |
 
-The Makefile exports `PDK_ROOT` (default /opt/pdk) and sets `PDK=ihp-sg13g2` for every recipe. `PDK` is assigned, not defaulted, because a machine may carry another kit in its environment. Plain `pytest` in the environment runs the same tests from the root of the checkout, because pyproject.toml sets the test path and the import path.
+The Makefile exports `PDK_ROOT` (default /opt/pdk) and sets `PDK=ihp-sg13g2` for every recipe. `PDK` is assigned, not defaulted, because a machine may carry another kit in its environment. The project is not installed into the environment. Every command runs from the root of the checkout, where `python -m` finds nousel and cells, and plain `pytest` in the environment runs the same tests because pyproject.toml sets the test path and the import path.
 
 ## Sign-off
 
