@@ -50,7 +50,7 @@ missing part.
      - Both cells are counted from stick diagrams and the 8T is drawn in three rows, which
        brings its width to 1.04 times the 6T (Bitcell stick diagrams).
      - Goal area_ratio_8t_6t in signoff/sram8t.toml, met at 1.469 in the run
-       ``signoff run signoff/sram8t.toml`` of 2026-12-23; the counted widths and pitches in
+       ``signoff run signoff/sram8t.toml`` of 2026-12-23 at commit 90de849; the counted widths and pitches in
        Bitcell stick diagrams.
    * - R5
      - Unselected WL driver PMOS gates at VDD leak at FF 85 C and VPPN droops out of its

@@ -93,7 +93,8 @@ The pitch figures are the cell boundaries of the generators (cells/bitcell6t and
 cells/bitcell8t) at the first sizes. The area that signoff reports is the bounding box of the
 lone cell, which also holds the outer halves of both taps and, for the 8T, the n-well and
 pSD enclosure of the PMOS row at the cell sides (NW.c, pSD.c). In an array those overlap
-their neighbours. The run ``signoff run signoff/sram8t.toml`` of 2026-12-23 on the three-row
-8T gave 12.064 um2 for bitcell8t and 8.2103 um2 for bitcell6t, an area_ratio_8t_6t of 1.469,
-under the goal of 1.6. The two-row 8T, drawn and checked first, gave 12.103 um2 in the same
-run setup, so the lone-cell figure hardly separates the two and the pitch area decides.
+their neighbours. The run ``signoff run signoff/sram8t.toml`` of 2026-12-23 at commit 90de849
+(three-row 8T) gave 12.064 um2 for bitcell8t and 8.2103 um2 for bitcell6t, an
+area_ratio_8t_6t of 1.469, under the goal of 1.6. The two-row 8T, drawn and checked first,
+gave 12.103 um2 in ``signoff run signoff/sram8t.toml --only drc,lvs`` at commit fb20774, so
+the lone-cell figure hardly separates the two and the pitch area decides.

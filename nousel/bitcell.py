@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from nousel.tech.rules import RuleError, rule
-from nousel.templates import geometry_of, nmos_row, ntap, pmos_row, poly_contact, ptap, via1, via2
+from nousel.templates import ntap, poly_contact, ptap, via1, via2
 
 PAD = rule("Cnt.a") + 2 * rule("Cnt.c")
 CONTACT = rule("Cnt.a")

@@ -1,4 +1,4 @@
-from nousel.bitcell import (CONTACT, FOOT, HALF, M1_END, M1_SPACE, MN_SPACE, MN_WIDTH, PAD, RAIL,
+from nousel.bitcell import (CONTACT, FOOT, HALF, M1_END, M1_SPACE, MN_SPACE, MN_WIDTH, PAD,
                             STACK_PAD, bitline, bitline_contact, bottom_stack, check_aligned,
                             draw_taps, row_reach, snap, wl_stack, wordline)
 from nousel.layout import CellLayout
