@@ -18,6 +18,9 @@ FOOT = CONTACT + 2 * M1_END
 # Metal2 landing pad of a via stack, square and just over the minimum area
 STACK_PAD = 380
 
+# Metal1 under a Via1 that lands on a larger Metal1 shape
+VIA1_INSIDE = (-VIA_HALF - rule("V1.c"), -VIA_HALF - rule("V1.c"), VIA_HALF + rule("V1.c"), VIA_HALF + rule("V1.c"))
+
 
 def snap(value):
     grid = rule("grid")
@@ -68,9 +71,7 @@ def wl_stack(cell, stack, gate_x, via_x, pad_bottom=None):
     half = STACK_PAD // 2
     bottom = -half if pad_bottom is None else pad_bottom - stack.wl_via
     landing = (-half, bottom, half, bottom + STACK_PAD)
-    enclosed = VIA_HALF + rule("V1.c")
-    cell.place(via1, (via_x, stack.wl_via), lower=(-enclosed, -enclosed, enclosed, enclosed),
-               upper=landing)
+    cell.place(via1, (via_x, stack.wl_via), lower=VIA1_INSIDE, upper=landing)
     cell.place(via2, (via_x, stack.wl_via), lower=landing)
 
 

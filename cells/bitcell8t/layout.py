@@ -1,5 +1,5 @@
 from nousel.bitcell import (CONTACT, FOOT, HALF, M1_END, M1_SPACE, MN_SPACE, MN_WIDTH, PAD, RAIL,
-                            STACK_PAD, VIA, VIA_HALF, bitline, bitline_contact, bottom_stack,
+                            STACK_PAD, VIA, VIA1_INSIDE, VIA_HALF, bitline, bitline_contact, bottom_stack,
                             check_aligned, draw_taps, row_reach, snap, wl_stack, wordline)
 from nousel.layout import CellLayout
 from nousel.netlist import cell_sizes
@@ -19,8 +19,6 @@ def build(path):
     pad = PAD // 2
     end = rule("Gat.c")
     half = MN_WIDTH // 2
-    enclosed = VIA_HALF + rule("V1.c")
-    inside = (-enclosed, -enclosed, enclosed, enclosed)
     foot = (-FOOT // 2, -HALF, FOOT // 2, HALF)
 
     # pmos row sets the width: dn-cal-pn-dnb-vdd-dn-pnb-cal-dnb
@@ -129,8 +127,8 @@ def build(path):
     # pn and pnb: Metal2 from the access sources straight up to the pmos row
     high_via = p_bottom + rule("V1.c")
     for n_x, p_x, net in ((pn_x, p_pn_x, "pn"), (pnb_x, p_pnb_x, "pnb")):
-        cell.place(via1, (n_x, low_via + VIA_HALF), lower=inside)
-        cell.place(via1, (p_x, high_via + VIA_HALF), lower=inside)
+        cell.place(via1, (n_x, low_via + VIA_HALF), lower=VIA1_INSIDE)
+        cell.place(via1, (p_x, high_via + VIA_HALF), lower=VIA1_INSIDE)
         cell.rect("Metal2", min(n_x, p_x) - half, low_via - rule("Mn.c1"),
                   max(n_x, p_x) + half, high_via + VIA + rule("Mn.c1"))
         cell.label(net, "Metal2", n_x, (d_bottom + e_top) // 2)
@@ -140,14 +138,14 @@ def build(path):
     cal_via = (cal_metal[0] + cal_metal[1]) // 2
     # the contacts sit inboard of their gates so that the cal strap clears the bitlines
     cal_contact = max(cal_left, bl_x + half + MN_SPACE + rule("Mn.c1") + VIA_HALF)
+    if abs(cal_contact - cal_left) >= PAD // 2 + length // 2:
+        raise ValueError("the cal contacts are too far from their gates")
     cal_contacts = (cal_contact, width - cal_contact)
     for x in cal_contacts:
         cell.place(poly_contact, (x, cal_y))
         cell.rect("Metal1", x - metal_width // 2, cal_metal[0], x + metal_width // 2, cal_metal[1])
-        cell.place(via1, (x, cal_via), lower=inside,
+        cell.place(via1, (x, cal_via), lower=VIA1_INSIDE,
                    upper=(-VIA_HALF - rule("Mn.c1"), -half, VIA_HALF + rule("Mn.c1"), half))
-    if abs(cal_contact - cal_left) >= PAD // 2 + length // 2:
-        raise ValueError("the cal contacts are too far from their gates")
     cell.rect("Metal2", cal_contacts[0] - VIA_HALF - rule("Mn.c1"), cal_via - half,
               cal_contacts[1] + VIA_HALF + rule("Mn.c1"), cal_via + half)
     bitline(cell, "cal", vdd_x, height)

@@ -19,12 +19,18 @@ def draw_poly_contact(params):
     return drawing
 
 
+VIA_RULES = {
+    1: ("Metal1", "Metal2", "Via1", "V1.a", ("V1.c", "V1.c1"), ("Mn.c", "Mn.c1")),
+    2: ("Metal2", "Metal3", "Via2", "Vn.a", ("Mn.c", "Mn.c1"), ("Vn.c", "Vn.c1")),
+}
+
+
 def draw_via(params):
     drawing = Drawing()
-    lower, upper, via = {1: ("Metal1", "Metal2", "Via1"), 2: ("Metal2", "Metal3", "Via2")}[params["level"]]
-    v = rule("V1.a" if params["level"] == 1 else "Vn.a") // 2
-    low_side, low_end = (rule("V1.c"), rule("V1.c1")) if params["level"] == 1 else (rule("Mn.c"), rule("Mn.c1"))
-    high_side, high_end = rule("Vn.c" if params["level"] == 2 else "Mn.c"), rule("Vn.c1" if params["level"] == 2 else "Mn.c1")
+    lower, upper, via, size, low_rules, high_rules = VIA_RULES[params["level"]]
+    v = rule(size) // 2
+    low_side, low_end = (rule(name) for name in low_rules)
+    high_side, high_end = (rule(name) for name in high_rules)
     _box(drawing, via, (-v, -v, v, v))
     _box(drawing, lower, params["lower"] or (-v - low_side, -v - low_end, v + low_side, v + low_end))
     _box(drawing, upper, params["upper"] or (-v - high_side, -v - high_end, v + high_side, v + high_end))
