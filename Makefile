@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PDK = ihp-sg13g2
 export PDK_ROOT PDK
 
-PYTHON ?= python3
+PYTHON ?= python3.11
 VENV = .venv
 VENV_PYTHON = $(VENV)/bin/python
 VENV_STAMP = $(VENV)/.installed

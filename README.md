@@ -4,7 +4,7 @@ Nousel is a Python library of layout primitives for the IHP SG13G2 process, buil
 
 ## Building
 
-`make` builds every layout and netlist from source. It creates the Python environment `.venv` with `python3 -m venv` when it is missing, installs the pinned packages of requirements.txt, and then runs `python -m nousel.build --out build`. The environment is reinstalled whenever requirements.txt or pyproject.toml is newer than the stamp in `.venv`, and the cells are rebuilt whenever a source under nousel/ or cells/ changes.
+`make` builds every layout and netlist from source. It creates the Python environment `.venv` with `python3.11 -m venv` when it is missing (the Makefile names python3.11, because the first `python3` on the path may be another version), installs the pinned packages of requirements.txt, and then runs `python -m nousel.build --out build`. The environment is reinstalled whenever requirements.txt or pyproject.toml is newer than the stamp in `.venv`, and the cells are rebuilt whenever a source under nousel/ or cells/ changes.
 
 | cell | layout | schematic |
 |---|---|---|
@@ -34,7 +34,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 
 ## Continuous integration
 
-`.ci/run` is the CI entry point. It installs the Debian packages it needs (make and ca-certificates), stops with the name of any preinstalled tool that is missing, runs `make`, `make test` and `make signoff`, prints signoff/pending, and prints the wall time of each step and of the whole run. It exits non-zero when any step failed. Nothing is read from HOME, so the script passes with an empty one.
+`.ci/run` is the CI entry point. It installs the Debian packages it needs (make, ca-certificates, python3.11 and python3.11-venv), stops with the name of any preinstalled tool that is missing, runs `make`, `make test` and `make signoff`, prints signoff/pending, and prints the wall time of each step and of the whole run. It exits non-zero when any step failed. Nothing is read from HOME, so the script passes with an empty one.
 
 ## Tools
 
