@@ -13,7 +13,7 @@ BUILD_STAMP = $(BUILD)/.built
 
 SIGNOFF_CONFIGS = signoff/primitives.toml signoff/sram8t.toml
 
-.PHONY: all venv build test signoff clean
+.PHONY: all venv build test signoff sizing clean
 
 all: build
 
@@ -41,6 +41,10 @@ signoff: $(BUILD_STAMP)
 		signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+# the sizing study of both bitcells, outside CI; it rewrites doc/sizing.rst and doc/sizing/
+sizing: $(VENV_STAMP)
+	$(VENV_PYTHON) -m nousel.sizing --out $(BUILD)/sizing --doc doc
 
 clean:
 	rm -rf $(BUILD)

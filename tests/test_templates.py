@@ -62,6 +62,27 @@ def test_contacted_pitch_by_hand():
     assert narrow.gates == [540, 1110]
 
 
+def test_wider_contact_space_lines_a_wide_gate_up_with_a_narrow_one():
+    # a 0.30 um gate given the 140 nm space of a narrow gate takes the narrow pitch of 570
+    assert geometry_of({"w": [300, 300], "spaces": [140, 140]}).contacts == [255, 825, 1395]
+
+
+@pytest.mark.parametrize("widths,spaces,name", [([300], [105], "Cnt.f"), ([150], [135], "Gat.d")])
+def test_contact_space_under_its_rule_is_named(widths, spaces, name):
+    with pytest.raises(RuleError) as error:
+        geometry_of({"w": widths, "spaces": spaces})
+    assert error.value.rule == name
+    geometry_of({"w": widths, "spaces": [spaces[0] + 5]})
+
+
+def test_contact_spaces_off_grid_or_miscounted_fail():
+    with pytest.raises(RuleError) as error:
+        geometry_of({"w": [300], "spaces": [112]})
+    assert error.value.rule == "grid"
+    with pytest.raises(ValueError, match="2 contact spaces given for 1 gates"):
+        geometry_of({"w": [300], "spaces": [110, 110]})
+
+
 def test_narrow_gate_pad_clears_poly_by_gat_d():
     drawing = nmos_row.draw({"w": [150]})
     poly = [rect.xy for rect in drawing.elements.values() if rect.layer[0] == "GatPoly"][0]

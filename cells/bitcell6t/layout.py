@@ -4,11 +4,11 @@ from nousel.bitcell import (CONTACT, FOOT, HALF, M1_END, M1_SPACE, MN_SPACE, MN_
 from nousel.layout import CellLayout
 from nousel.netlist import cell_sizes
 from nousel.tech.rules import rule
-from nousel.templates import geometry_of, nmos_row, pmos_row, poly_contact
+from nousel.templates import contact_gate_space, geometry_of, nmos_row, pmos_row, poly_contact
 
 
-def build(path):
-    sizes = cell_sizes("bitcell6t")
+def build(path, sizes=None):
+    sizes = sizes or cell_sizes("bitcell6t")
     n1, n2, n3, n4 = (sizes[name] for name in ("n1", "n2", "n3", "n4"))
     p1, p2 = sizes["p1"], sizes["p2"]
     length = n1.l
@@ -17,8 +17,11 @@ def build(path):
     margin = rule("Act.b") // 2
 
     # nmos row: bl, dn, vss, dnb, blb
+    # the inverter gates run through both rows, so each takes the wider space of its two devices
+    inverter = [max(contact_gate_space(p.w), contact_gate_space(n.w)) for p, n in ((p1, n1), (p2, n2))]
     n_widths = [n3.w, n1.w, n2.w, n4.w]
-    n_row = geometry_of({"w": n_widths, "l": length, "margin": margin})
+    n_spaces = [contact_gate_space(n3.w), *inverter, contact_gate_space(n4.w)]
+    n_row = geometry_of({"w": n_widths, "l": length, "margin": margin, "spaces": n_spaces})
     width = n_row.width
     n_reach = row_reach(n_widths)
     n_center = stack.n_bottom + n_reach
@@ -29,7 +32,7 @@ def build(path):
     # pmos row: dn, vdd, dnb, under the same gate columns
     p_widths = [p1.w, p2.w]
     p_margin = dn_x - PAD // 2
-    p_row = geometry_of({"w": p_widths, "l": length, "margin": p_margin})
+    p_row = geometry_of({"w": p_widths, "l": length, "margin": p_margin, "spaces": inverter})
     check_aligned("pull-up and pull-down gates", p_row.gates, [dnb_gate, dn_gate])
     p_reach = row_reach(p_widths)
 
@@ -59,10 +62,10 @@ def build(path):
               (-n_widths[2] // 2 - rule("Gat.c"), shared_top),
               (poly_low, n_widths[3] - n_widths[3] // 2 + rule("Gat.c"))]
     foot = (-FOOT // 2, -HALF, FOOT // 2, HALF)
-    cell.place(nmos_row, (0, n_center), w=n_widths, l=length, margin=margin, poly=n_poly,
+    cell.place(nmos_row, (0, n_center), w=n_widths, l=length, margin=margin, spaces=n_spaces, poly=n_poly,
                sd_metal=[foot] * 5)
     p_poly = [(low + n_center - p_center, high + n_center - p_center) for low, high in n_poly[1:3]]
-    cell.place(pmos_row, (0, p_center), w=p_widths, l=length, margin=p_margin, poly=p_poly,
+    cell.place(pmos_row, (0, p_center), w=p_widths, l=length, margin=p_margin, spaces=inverter, poly=p_poly,
                sd_metal=[None, foot, None])
 
     cell.rect("prBoundary", 0, 0, width, height)

@@ -1,14 +1,16 @@
+import math
+
 from nousel.bitcell import (CONTACT, FOOT, HALF, M1_END, M1_SPACE, MN_SPACE, MN_WIDTH, PAD, RAIL,
                             STACK_PAD, VIA, VIA1_INSIDE, VIA_HALF, bitline, bitline_contact, bottom_stack,
                             check_aligned, draw_taps, row_reach, snap, wl_stack, wordline)
 from nousel.layout import CellLayout
 from nousel.netlist import cell_sizes
 from nousel.tech.rules import rule
-from nousel.templates import geometry_of, nmos_row, pmos_row, poly_contact, via1
+from nousel.templates import contact_gate_space, geometry_of, nmos_row, pmos_row, poly_contact, via1
 
 
-def build(path):
-    sizes = cell_sizes("bitcell8t")
+def build(path, sizes=None):
+    sizes = sizes or cell_sizes("bitcell8t")
     n1, n2, n3, n4 = (sizes[name] for name in ("n1", "n2", "n3", "n4"))
     p1, p2, p3, p4 = (sizes[name] for name in ("p1", "p2", "p3", "p4"))
     length = n1.l
@@ -22,8 +24,11 @@ def build(path):
     foot = (-FOOT // 2, -HALF, FOOT // 2, HALF)
 
     # pmos row sets the width: dn-cal-pn-dnb-vdd-dn-pnb-cal-dnb
+    # the inverter gates run through both rows, so each takes the wider space of its two devices
+    inverter = [max(contact_gate_space(p.w), contact_gate_space(n.w)) for p, n in ((p1, n1), (p2, n2))]
     p_widths = [p3.w, p1.w, p2.w, p4.w]
-    p_row = geometry_of({"w": p_widths, "l": length, "margin": margin})
+    p_spaces = [contact_gate_space(p3.w), *inverter, contact_gate_space(p4.w)]
+    p_row = geometry_of({"w": p_widths, "l": length, "margin": margin, "spaces": p_spaces})
     width = p_row.width
     p_dn_x, p_pn_x, vdd_x, p_pnb_x, p_dnb_x = p_row.contacts
     cal_left, dnb_gate, dn_gate, cal_right = p_row.gates
@@ -41,9 +46,9 @@ def build(path):
     a_top = a_center + a_reach
 
     # pull-down row under the inverter gates: dn-vss-dnb
-    bare = geometry_of({"w": [n1.w, n2.w], "l": length, "margin": 0})
+    bare = geometry_of({"w": [n1.w, n2.w], "l": length, "margin": 0, "spaces": inverter})
     pd_margin = dnb_gate - bare.gates[0]
-    pd_row = geometry_of({"w": [n1.w, n2.w], "l": length, "margin": pd_margin})
+    pd_row = geometry_of({"w": [n1.w, n2.w], "l": length, "margin": pd_margin, "spaces": inverter})
     check_aligned("pull-up and pull-down gates", pd_row.gates, [dnb_gate, dn_gate])
     dn_x, vss_x, dnb_x = pd_row.contacts
     pd_reach = row_reach([n1.w, n2.w])
@@ -74,7 +79,15 @@ def build(path):
     p_top = p_center + p_reach
 
     # cal gate contacts above the pmos row
-    cal_bottom = max(p_top + rule("Cnt.e"), p_top + M1_SPACE)
+    # the contacts sit inboard of their gates so that the cal strap clears the bitlines
+    cal_contact = max(cal_left, bl_x + half + MN_SPACE + rule("Mn.c1") + VIA_HALF)
+    if abs(cal_contact - cal_left) >= PAD // 2 + length // 2:
+        raise ValueError("the cal contacts are too far from their gates")
+    # their poly pads keep Gat.b to the inverter gates, which end Gat.c above P1 and P2
+    inverter_top = p_center + max(p1.w, p2.w) // 2 + end
+    beside = dnb_gate - length // 2 - (cal_contact + pad)
+    clear = 0 if beside >= rule("Gat.b") else snap(math.ceil(math.sqrt(rule("Gat.b") ** 2 - max(beside, 0) ** 2)))
+    cal_bottom = max(p_top + rule("Cnt.e"), p_top + M1_SPACE, inverter_top + clear + pad - HALF)
     cal_metal = (cal_bottom, cal_bottom + VIA + 2 * rule("V1.c") + 10)
     cal_y = cal_bottom + HALF
     tap_bottom = max(cal_bottom + CONTACT + rule("Cnt.e"),
@@ -88,16 +101,16 @@ def build(path):
                poly=[(poly_low, n3.w - n3.w // 2 + end)], sd_metal=[foot, source_pad])
     cell.place(nmos_row, (right_x, a_center), w=[n4.w], l=length, margin=margin,
                poly=[(poly_low, n4.w - n4.w // 2 + end)], sd_metal=[source_pad, foot])
-    shared_top = p_center + max(p_widths) // 2 + end - pd_center
+    shared_top = inverter_top - pd_center
     shared = [(-w // 2 - end, shared_top) for w in (n1.w, n2.w)]
     cell.place(nmos_row, (0, pd_center), w=[n1.w, n2.w], l=length, margin=pd_margin,
-               poly=shared, sd_metal=[foot] * 3)
+               spaces=inverter, poly=shared, sd_metal=[foot] * 3)
     cal_top = cal_y + pad - p_center
     p_poly = [(-p3.w // 2 - end, cal_top)]
     p_poly += [(low + pd_center - p_center, high + pd_center - p_center) for low, high in shared]
     p_poly += [(-p4.w // 2 - end, cal_top)]
     lines = (-line, -HALF - M1_END, line, HALF + M1_END)
-    cell.place(pmos_row, (0, p_center), w=p_widths, l=length, margin=margin, poly=p_poly,
+    cell.place(pmos_row, (0, p_center), w=p_widths, l=length, margin=margin, spaces=p_spaces, poly=p_poly,
                sd_metal=[lines, (-pad, -pad, pad, pad), foot, (-pad, -pad, pad, pad), lines])
 
     cell.rect("prBoundary", 0, 0, width, height)
@@ -125,7 +138,7 @@ def build(path):
     cell.label("dnb", "Metal1", (dnb_x + p_dnb_x) // 2, e_bottom + HALF)
 
     # pn and pnb: Metal2 from the access sources straight up to the pmos row
-    high_via = p_bottom + rule("V1.c")
+    high_via = p_center - pad + rule("V1.c")
     for n_x, p_x, net in ((pn_x, p_pn_x, "pn"), (pnb_x, p_pnb_x, "pnb")):
         cell.place(via1, (n_x, low_via + VIA_HALF), lower=VIA1_INSIDE)
         cell.place(via1, (p_x, high_via + VIA_HALF), lower=VIA1_INSIDE)
@@ -136,10 +149,6 @@ def build(path):
     # cal: both pass gates up to one Metal2 line down the middle of the cell
     metal_width = snap(-(-rule("M1.d") // (cal_metal[1] - cal_metal[0])) // 2) * 2
     cal_via = (cal_metal[0] + cal_metal[1]) // 2
-    # the contacts sit inboard of their gates so that the cal strap clears the bitlines
-    cal_contact = max(cal_left, bl_x + half + MN_SPACE + rule("Mn.c1") + VIA_HALF)
-    if abs(cal_contact - cal_left) >= PAD // 2 + length // 2:
-        raise ValueError("the cal contacts are too far from their gates")
     cal_contacts = (cal_contact, width - cal_contact)
     for x in cal_contacts:
         cell.place(poly_contact, (x, cal_y))

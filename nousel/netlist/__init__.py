@@ -1,5 +1,5 @@
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import jinja2
@@ -59,6 +59,18 @@ def _table(path, cell, table):
     except ValueError:
         source = path.name
     return SizeTable(cell, list(table["ports"]), list(table.get("storage", [])), devices, source)
+
+
+def resized(table, sizes):
+    """Copy of a size table with new (w, l) in um for the named devices, checked like the file."""
+    devices = dict(table.devices)
+    for name, (w, l) in sizes.items():
+        if name not in devices:
+            raise KeyError(f"{table.cell} has no device {name}")
+        w_nm = check_min(_nm(w, f"{name} width"), "Act.a", f"{name} width")
+        l_nm = check_min(_nm(l, f"{name} length"), "Gat.a", f"{name} length")
+        devices[name] = replace(devices[name], w=w_nm, l=l_nm)
+    return replace(table, devices=devices, source=f"{table.source} with sizing changes")
 
 
 def load_sizes(path):

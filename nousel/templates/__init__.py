@@ -1,5 +1,6 @@
 from nousel.templates.contacts import poly_contact, via1, via2
-from nousel.templates.mos import geometry_of, nmos_row, pmos_row
+from nousel.templates.mos import contact_gate_space, geometry_of, nmos_row, pmos_row
 from nousel.templates.tap import ntap, ptap
 
-__all__ = ["nmos_row", "pmos_row", "ntap", "ptap", "poly_contact", "via1", "via2", "geometry_of"]
+__all__ = ["nmos_row", "pmos_row", "ntap", "ptap", "poly_contact", "via1", "via2", "geometry_of",
+           "contact_gate_space"]

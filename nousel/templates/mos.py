@@ -22,11 +22,25 @@ class RowGeometry:
     pad: int
 
 
-def row_geometry(widths, length, margin):
+def gate_spaces(widths, spaces=None):
+    """Contact to gate space of each gate, the rule value unless a wider one is asked for."""
+    least = [contact_gate_space(width) for width in widths]
+    if spaces is None:
+        return least
+    if len(spaces) != len(widths):
+        raise ValueError(f"{len(spaces)} contact spaces given for {len(widths)} gates")
+    for index, (space, limit) in enumerate(zip(spaces, least)):
+        check_grid(space, f"gate {index} contact space")
+        if space < limit:
+            name = "Cnt.f" if limit == rule("Cnt.f") else "Gat.d"
+            raise RuleError(name, f"gate {index} contact space of {space} nm is below {limit} nm")
+    return list(spaces)
+
+
+def row_geometry(widths, length, margin, spaces=None):
     x = margin + PAD // 2
     contacts, gates = [x], []
-    for width in widths:
-        space = contact_gate_space(width)
+    for width, space in zip(widths, gate_spaces(widths, spaces)):
         gate = x + HALF_CONTACT + space + length // 2
         x = gate + length // 2 + space + HALF_CONTACT
         gates.append(gate)
@@ -61,7 +75,7 @@ def draw_row(params):
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"MOS row kind {kind} is neither nmos nor pmos")
     widths, length = _check(params)
-    geometry = row_geometry(widths, length, params["margin"])
+    geometry = row_geometry(widths, length, params["margin"], params["spaces"])
     drawing = Drawing()
     half = PAD // 2
     top = max(max(widths) // 2, half)
@@ -69,6 +83,9 @@ def draw_row(params):
     # diffusion
     for index, width in enumerate(widths):
         left, right = geometry.contacts[index], geometry.contacts[index + 1]
+        # a gate wider than the pads keeps its full width out to the pad edges (Act.c)
+        if width > PAD:
+            left, right = left - half, right + half
         drawing.rect("Activ", left, -width // 2, right, width - width // 2)
     for x in geometry.contacts:
         drawing.rect("Activ", x - half, -half, x + half, half)
@@ -110,7 +127,7 @@ def draw_row(params):
 
 
 MOS_DEFAULTS = {"kind": "nmos", "w": 150, "l": 130, "fingers": 1, "margin": rule("Act.b") // 2,
-                "poly": None, "sd_metal": None}
+                "poly": None, "sd_metal": None, "spaces": None}
 
 nmos_row = make_template("nmos_row", draw_row, dict(MOS_DEFAULTS, kind="nmos"))
 pmos_row = make_template("pmos_row", draw_row, dict(MOS_DEFAULTS, kind="pmos"))
@@ -120,4 +137,4 @@ def geometry_of(params):
     merged = dict(MOS_DEFAULTS)
     merged.update(params)
     widths, length = _check(merged)
-    return row_geometry(widths, length, merged["margin"])
+    return row_geometry(widths, length, merged["margin"], merged["spaces"])
