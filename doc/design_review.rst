@@ -2,7 +2,8 @@ Design review
 =============
 
 This table follows every finding of the plan's design review (Design review of the plan,
-findings R1 to R11) and the findings made while building the project (N1 onwards). Each row
+findings R1 to R13, where R12 and R13 are also the two cases of the second review of the plan)
+and the findings made while building the project (N1 onwards). Each row
 gives the case that fails, its severity, the fix or the reason there is none, and the test or
 run that covers it. Where that test does not exist yet, the row names the step of the order
 of work (Nousel architecture, Order of work) that builds it, and signoff/pending lists the
@@ -32,8 +33,10 @@ missing part.
      - serious
      - Both assists are used and the CAL level is the one that must hold in a timed write;
        stretch row write_pulse.
-     - Not built yet: write_pulse bench at five corners, in step 3 (Every bench of the two
-       cells on the extracted layouts). Pending: nousel:bench:write_pulse.
+     - The sizing study scores every point with a 10 ns write at all five corners on the
+       schematic (Bitcell sizing), and the chosen 8T sizes were picked with it. Not built yet:
+       the write_pulse bench on the extracted cell, in step 3 (Every bench of the two cells on
+       the extracted layouts). Pending: nousel:bench:write_pulse.
    * - R3
      - Magic's extraction for this kit gives no well capacitance, so a boost capacitor sized
        on the extracted netlist alone reaches only 1.15 VDD.
@@ -102,6 +105,31 @@ missing part.
      - The pattern bench is timed as soon as the tile exists and bounded to fit.
      - Not built yet: CI wall time with the tile, step 7. This step's CI wall time is given
        in its closing note.
+   * - R12
+     - A column half-selected cell storing dn = 1 leaks dn down while rd holds CAL at VDD, and
+       when CAL returns the latch decides on what is left of dn minus dnb. A matched cell at
+       FF 85 C still decides right after a long read, but a cell with tens of millivolts of
+       threshold mismatch against its data flips much earlier, so a read window taken from a
+       matched cell destroys data in unselected rows.
+     - serious
+     - retention runs 40 mismatch samples at every corner, for both stored values and the
+       worst bitline levels, and the datasheet gives mean minus three sigma of the longest
+       read as the longest time that rd may stay high.
+     - Not built yet: the retention bench with mismatch, step 3, and the datasheet, step 9.
+       Pending: nousel:bench:retention, nousel:case:read_window_mismatch,
+       nousel:view:datasheet.
+   * - R13
+     - Cycle 1 writes row 0, group 0 and leaves a weak level, cycle 2 writes row 0, group 3
+       and the half-selected group 0 cell loses its bit, cycle 3 writes group 0 again. Every
+       later read and the final nodes are right, so a bench that checks only at the end prints
+       no error and no flip.
+     - serious
+     - The pattern bench compares all 64 stored bits with their expected values after every
+       cycle and counts every row half-selected cell that changed, even when a later cycle
+       rewrites it.
+     - Not built yet: the pattern bench, step 7, with a planted copy that checks only at the
+       end and must miss this case while the product bench catches it. Pending:
+       nousel:bench:pattern, nousel:case:half_select_rewrite.
    * - N1
      - signoff's analog kind refuses signoff/primitives.toml, which holds only stretch rows
        because the primitives specification has no binding row ("no binding row is measured
