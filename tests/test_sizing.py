@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import tomllib
@@ -235,3 +236,27 @@ def test_size_tables_carry_the_sizing_choice(cell):
         choice = tomllib.load(handle)[cell]
     sizes = {name: tuple(round(value * 1000) for value in pair) for name, pair in choice.items()}
     assert point_of_table(cell) == Point.of(cell, sizes)
+
+
+def test_mismatch_bound_is_the_least_corner_and_a_lost_sample_rejects():
+    from nousel.sizing.report import mismatch_bound
+    low, high = {"bound": 20.0, "failed": 0}, {"bound": 80.0, "failed": 0}
+    assert mismatch_bound({"a": low, "b": high}) == "20.0"
+    assert mismatch_bound({"a": high, "b": low}) == "20.0"
+    assert mismatch_bound({"a": high, "b": {"bound": -math.inf, "failed": 1}}).startswith("rejected")
+    assert mismatch_bound(None) == "not run"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_sweep_table_names_the_best_point(order):
+    from nousel.sizing.report import sweep_table
+    base = {"pullup": (150, 130), "pulldown": (150, 130), "access": (300, 130)}
+    narrow, wide = fake(corners_of({"hold": 150.0, "current": 1.0})), fake(corners_of({"hold": 240.0, "current": 1.0}))
+    narrow.point = Point.of("bitcell6t", base)
+    wide.point = Point.of("bitcell6t", dict(base, pullup=(200, 130)))
+    pair = [narrow, wide] if order == 0 else [wide, narrow]
+    chosen = study.CellStudy("bitcell6t", narrow, [], [], {}, narrow, {}, {})
+    table = sweep_table(chosen, {"hold": 120}, {"pullup": pair}, 0)
+    assert table["best"] == {"score": "2.00", "name": "pullup", "value": "0.20"}
+    assert table["values"] == ["0.15", "0.20"]
+    assert table["rows"][0]["scores"] == ["1.25*", "2.00"]

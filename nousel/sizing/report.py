@@ -116,7 +116,7 @@ def mismatch_bound(table):
         return "not run"
     lost = sum(row["failed"] for row in table.values())
     if lost:
-        return f"rejected, {lost} samples gave no margin"
+        return f"rejected, {lost} sample{'s' if lost > 1 else ''} gave no margin"
     return f"{min(row['bound'] for row in table.values()):.1f}"
 
 

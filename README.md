@@ -17,6 +17,7 @@ Nousel is a Python library of layout primitives for the IHP SG13G2 process, buil
 | `make` | creates the environment and builds every cell into build/ |
 | `make test` | runs the unit tests with `.venv/bin/python -m pytest -q` |
 | `make signoff` | builds, then runs `signoff run` on both sign-off configurations |
+| `make sizing` | reruns the sizing study of both bitcells (about 5 minutes on 8 cores, outside CI) and rewrites doc/sizing.rst, its plots and doc/sizing/choice.toml |
 | `make clean` | removes build/ |
 
 The Makefile exports `PDK_ROOT` (default /opt/pdk) and sets `PDK=ihp-sg13g2` for every recipe. `PDK` is assigned, not defaulted, because a machine may carry another kit in its environment. The project is not installed into the environment. Every command runs from the root of the checkout, where `python -m` finds nousel and cells, and plain `pytest` in the environment runs the same tests because pyproject.toml sets the test path and the import path.
@@ -54,11 +55,11 @@ The project imports laygo2, klayout (the PyPI module `klayout.db`), numpy, scipy
 
 | path | contents |
 |---|---|
-| nousel/ | the library: technology (layers, rules, grids), laygo2 templates, GDS export, netlist rendering, SNM analysis and the build entry point |
+| nousel/ | the library: technology (layers, rules, grids), laygo2 templates, GDS export, netlist rendering, SNM, N-curve and write-trip analysis, the sizing study and the build entry point |
 | cells/ | one generator for each cell, each with the size table (sizes.toml) that both its layout and its schematic are made from |
 | benches/ | ngspice testbenches and their .spiceinit |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests and their cases |
-| doc/ | design documents (stick diagrams, design review) |
+| doc/ | design documents (stick diagrams, sizing, design review) |
 | build/ | everything that is built, never committed |
 | .ci/run | CI entry point |
