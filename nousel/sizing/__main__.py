@@ -28,7 +28,8 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     today = datetime.date.today().isoformat()
-    name = f"sizing-{today}-{commit()}"
+    revision = commit()
+    name = f"sizing-{today}-{revision}"
     folder = Path(options.out) / name
     start = time.monotonic()
     try:
@@ -38,7 +39,7 @@ def main(arguments=None):
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     decks = sum(1 for _ in folder.rglob("run.sp"))
-    run = {"name": name, "commit": commit(), "date": today, "decks": decks, "workers": workers(),
+    run = {"name": name, "commit": revision, "date": today, "decks": decks, "workers": workers(),
            "minutes": f"{(time.monotonic() - start) / 60:.1f}"}
     path = write_report(studies, corners, limits, mismatch, run, options.doc)
     for study in studies:
