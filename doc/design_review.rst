@@ -52,9 +52,10 @@ missing part.
      - serious
      - Both cells are counted from stick diagrams and the 8T is drawn in three rows, which
        brings its width to 1.04 times the 6T (Bitcell stick diagrams).
-     - Goal area_ratio_8t_6t in signoff/sram8t.toml, met at 1.469 in the run
-       ``signoff run signoff/sram8t.toml`` of 2026-12-23 at commit 90de849; the counted widths and pitches in
-       Bitcell stick diagrams.
+     - Goal area_ratio_8t_6t in signoff/sram8t.toml, met at 1.469 at the first sizes in the
+       run ``signoff run signoff/sram8t.toml`` of 2026-12-23 at commit 90de849, and at 1.422
+       at the chosen sizes in the same command at commit 75d907e; the counted widths and
+       pitches in Bitcell stick diagrams.
    * - R5
      - Unselected WL driver PMOS gates at VDD leak at FF 85 C and VPPN droops out of its
        band within 50 ns.
@@ -162,3 +163,42 @@ missing part.
      - None: the goal is judged on signoff's figure. Bitcell stick diagrams gives the cell
        pitch areas beside it.
      - Goal area_ratio_8t_6t (1.469) and the pitch ratio (1.34) in Bitcell stick diagrams.
+   * - N5
+     - The bitcell generators had only been drawn at the first sizes. At the sizes chosen by
+       the sizing study the kit's DRC found a wide gate whose full width stopped at its
+       contact centre (Act.c), a pn jumper via that left its pad once the PMOS row grew
+       (V1.c1), and cal contact pads beside the inverter poly (Gat.b). A pull-up and a
+       pull-down of different pitch class could not be drawn at all.
+     - serious
+     - The MOS row keeps a wide gate's full width out to the pad edges, the via lands on the
+       pad, the cal contacts rise until they clear the inverter poly, and a shared inverter
+       gate takes the wider contact space of its two devices in both rows.
+     - ``signoff run signoff/sram8t.toml``: drc and lvs of both cells at the chosen sizes;
+       tests/test_templates.py (contact spaces) and tests/test_sizing.py (mixed pitch
+       classes drawn).
+   * - N6
+     - At SS -40 C a 10 ns write does not finish within the pulse. dnb can rise only through
+       the access NMOS (VPP less a threshold) and through P2, so at the end of the pulse both
+       storage nodes sit a few hundred millivolts above ground and the latch resolves in
+       standby through subthreshold currents, over hundreds of nanoseconds. At the first
+       sizes the highest BL level that writes within 100 ns of the pulse is 103 mV, just
+       over the 100 mV of the stretch row.
+     - serious
+     - The sizing study scores every point with the pulsed write, and the chosen 8T carries
+       wide pass devices and narrow access devices, which raise that figure to 187.5 mV at
+       SS -40 C on the schematic (Bitcell sizing, run sizing-2026-12-23-34f3b25).
+     - make sizing (Bitcell sizing). The write_pulse bench on the extracted cell is built in
+       step 3; pending nousel:bench:write_pulse.
+   * - N7
+     - At FS the 6T read transfer curve, with a weak pull-up, has a segment of slope near -1
+       where it crosses the diagonal, so its read butterfly has three crossings close
+       together. The SNM analysis refuses such a butterfly, and in the run
+       sizing-2026-12-23-34f3b25 13 of the 64 6T grid points and one mismatch sample of a 6T
+       candidate gave no figure.
+     - minor
+     - The refusal is kept. Such a point is left out of the sizing choice, and a candidate
+       with a sample that gives no margin is rejected, since its cell is close to losing
+       its read state. The 6T is chosen from the points that were measured.
+     - make sizing (Bitcell sizing lists the points and their reasons in
+       sizing/bitcell6t_grid.csv); tests/test_sizing.py (an unmeasured point is never
+       feasible).

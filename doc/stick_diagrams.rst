@@ -51,15 +51,15 @@ The 8T adds the pass devices P3 and P4 between the access devices and the storag
 The access devices sit on pn and pnb, the pull-downs on dn and dnb, so they share no
 diffusion.
 
-Two rows. The PMOS row is one diffusion, dn |cal| pn |dnb| vdd |dn| pnb |cal| dnb, with four
-narrow gates (2.79 um). The NMOS row needs three diffusions, bl |wl| pn, dn |dnb| vss |dn|
-dnb and pnb |wl| blb, with seven contacts: 2 x 0.51 + 2 x 0.57 + 2 breaks x 0.51 + 0.51 =
+Two rows. The PMOS row is one diffusion, ``dn |cal| pn |dnb| vdd |dn| pnb |cal| dnb``, with
+four narrow gates (2.79 um). The NMOS row needs three diffusions, ``bl |wl| pn``,
+``dn |dnb| vss |dn| dnb`` and ``pnb |wl| blb``, with seven contacts: 2 x 0.51 + 2 x 0.57 + 2 breaks x 0.51 + 0.51 =
 3.69 um, 1.38 times the 6T by width alone. The height equals the 6T's plus one CAL contact
 track above the PMOS row, 2.71 um.
 
 Three rows. The access devices move into a row of their own next to the ptap, with bl and
-pn at the left edge and pnb and blb at the right, and the pull-down row keeps dn |dnb| vss
-|dn| dnb under the inverter gates. The PMOS row then sets the width, 4 x 0.57 + 0.51 = 2.79
+pn at the left edge and pnb and blb at the right, and the pull-down row keeps
+``dn |dnb| vss |dn| dnb`` under the inverter gates. The PMOS row then sets the width, 4 x 0.57 + 0.51 = 2.79
 um, 1.04 times the 6T. The access row adds one NMOS row (0.30 um) and its spacing to the
 pull-downs, so the cell pitch grows to 3.20 um.
 
@@ -98,3 +98,10 @@ their neighbours. The run ``signoff run signoff/sram8t.toml`` of 2026-12-23 at c
 area_ratio_8t_6t of 1.469, under the goal of 1.6. The two-row 8T, drawn and checked first,
 gave 12.103 um2 in ``signoff run signoff/sram8t.toml --only drc,lvs`` at commit fb20774, so
 the lone-cell figure hardly separates the two and the pitch area decides.
+
+The cells have since been resized by the sizing study (Bitcell sizing). The 8T now has pass
+devices of 0.40 um and access devices of 0.15 um, which keeps the three-row topology but makes
+the PMOS row taller than its contact pads. In the run ``signoff run signoff/sram8t.toml`` of
+2026-12-23 at commit 75d907e, bitcell8t measured 12.151 um2 and bitcell6t 8.544 um2, an
+area_ratio_8t_6t of 1.422. The pitch areas are 9.011 um2 and 7.022 um2 (ratio 1.283), from the
+generators in the sizing run sizing-2026-12-23-34f3b25.

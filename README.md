@@ -17,7 +17,7 @@ Nousel is a Python library of layout primitives for the IHP SG13G2 process, buil
 | `make` | creates the environment and builds every cell into build/ |
 | `make test` | runs the unit tests with `.venv/bin/python -m pytest -q` |
 | `make signoff` | builds, then runs `signoff run` on both sign-off configurations |
-| `make sizing` | reruns the sizing study of both bitcells (about 5 minutes on 8 cores, outside CI) and rewrites doc/sizing.rst, its plots and doc/sizing/choice.toml |
+| `make sizing` | reruns the sizing study of both bitcells (3.3 minutes on 8 cores in the run that doc/sizing.rst names, outside CI) and rewrites doc/sizing.rst, its plots and doc/sizing/choice.toml |
 | `make clean` | removes build/ |
 
 The Makefile exports `PDK_ROOT` (default /opt/pdk) and sets `PDK=ihp-sg13g2` for every recipe. `PDK` is assigned, not defaulted, because a machine may carry another kit in its environment. The project is not installed into the environment. Every command runs from the root of the checkout, where `python -m` finds nousel and cells, and plain `pytest` in the environment runs the same tests because pyproject.toml sets the test path and the import path.
