@@ -1,7 +1,4 @@
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +6,7 @@ import pytest
 from scipy import ndimage
 
 from nousel.analysis import snm
+from tests.helpers import run_module
 
 CASES = Path(__file__).parent / "cases" / "snm"
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,13 +21,7 @@ def margin(name_a, name_b, supply=None):
 
 
 def run(*arguments, folder=None, supply=None):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    if supply is not None:
-        environment["SIGNOFF_VDD"] = supply
-    return subprocess.run([sys.executable, "-m", "nousel.analysis.snm", *map(str, arguments)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    return run_module("nousel.analysis.snm", *arguments, folder=folder, supply=supply)
 
 
 def run_folder(tmp_path, name_a, name_b, supply=None):

@@ -1,11 +1,9 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from nousel.analysis import writetrip
+from tests.helpers import run_module
 
 CASES = Path(__file__).parent / "cases" / "writetrip"
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,13 +12,7 @@ BL = [1.0, 0.6, 0.3, 0.0]
 
 
 def run(*arguments, folder=None, supply=None):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    if supply is not None:
-        environment["SIGNOFF_VDD"] = supply
-    return subprocess.run([sys.executable, "-m", "nousel.analysis.writetrip", *map(str, arguments)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    return run_module("nousel.analysis.writetrip", *arguments, folder=folder, supply=supply)
 
 
 # dc sweep

@@ -9,8 +9,6 @@ import numpy as np
 from nousel.analysis import snm
 
 CURVE = "ncurve.txt"
-MIN_POINTS = snm.MIN_POINTS
-SWEEP_TOLERANCE = snm.SWEEP_TOLERANCE
 
 
 class NCurveError(Exception):
@@ -40,21 +38,12 @@ def read_curve(path):
 def check_curve(voltage, current, supply, name="N-curve"):
     if len(voltage) != len(current):
         raise NCurveError(f"{name}: {len(voltage)} voltages against {len(current)} currents")
-    if len(voltage) < MIN_POINTS:
-        raise NCurveError(f"{name}: {len(voltage)} points, at least {MIN_POINTS} are needed")
     if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
         raise NCurveError(f"{name}: value is not finite")
     if not (math.isfinite(supply) and supply > 0):
         raise NCurveError(f"{name}: supply of {supply!r} V is not a supply")
 
-    steps = np.diff(voltage)
-    if np.any(steps <= 0):
-        point = int(np.argmax(steps <= 0)) + 1
-        raise NCurveError(f"{name}: sweep does not rise at point {point + 1} ({voltage[point]:.7g} V)")
-    if abs(voltage[0]) > SWEEP_TOLERANCE:
-        raise NCurveError(f"{name}: sweep starts at {voltage[0]:.6g} V, not at 0")
-    if abs(voltage[-1] - supply) > SWEEP_TOLERANCE:
-        raise NCurveError(f"{name}: sweep ends at {voltage[-1]:.6g} V, not at the supply of {supply:.6g} V")
+    snm.check_sweep(name, voltage, supply, NCurveError)
 
 
 def _crossing(voltage, current, start, rising):

@@ -26,14 +26,19 @@ def _is_number(text):
     return True
 
 
-def read_curve(path):
+def text_lines(path, error=SnmError):
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise SnmError(f"{path}: cannot read: {error.strerror}") from None
+        return path.read_text().splitlines()
+    except OSError as failure:
+        raise error(f"{path}: cannot read: {failure.strerror}") from None
     except UnicodeDecodeError:
-        raise SnmError(f"{path}: not a text file") from None
+        raise error(f"{path}: not a text file") from None
+
+
+def read_curve(path):
+    path = Path(path)
+    lines = text_lines(path)
 
     # wrdata with wr_vecnames writes one line of vector names first
     if lines and lines[0].split() and not any(_is_number(field) for field in lines[0].split()):
@@ -62,18 +67,24 @@ def read_curve(path):
     return table[:, 0], table[:, 1]
 
 
-def check_curve(name, curve, supply):
-    forced, read = curve
+def check_sweep(name, forced, supply, error=SnmError):
+    """A forced voltage that rises strictly from 0 to the supply."""
     if len(forced) < MIN_POINTS:
-        raise SnmError(f"curve {name}: {len(forced)} points, at least {MIN_POINTS} are needed")
+        raise error(f"{name}: {len(forced)} points, at least {MIN_POINTS} are needed")
     steps = np.diff(forced)
     if np.any(steps <= 0):
         point = int(np.argmax(steps <= 0)) + 1
-        raise SnmError(f"curve {name}: sweep does not rise at point {point + 1} ({forced[point]:.7g} V)")
+        raise error(f"{name}: sweep does not rise at point {point + 1} ({forced[point]:.7g} V)")
     if abs(forced[0]) > SWEEP_TOLERANCE:
-        raise SnmError(f"curve {name}: sweep starts at {forced[0]:.6g} V, not at 0")
+        raise error(f"{name}: sweep starts at {forced[0]:.6g} V, not at 0")
     if abs(forced[-1] - supply) > SWEEP_TOLERANCE:
-        raise SnmError(f"curve {name}: sweep ends at {forced[-1]:.6g} V, not at the supply of {supply:.6g} V")
+        raise error(f"{name}: sweep ends at {forced[-1]:.6g} V, not at the supply of {supply:.6g} V")
+
+
+def check_curve(name, curve, supply):
+    forced, read = curve
+    check_sweep(f"curve {name}", forced, supply)
+    steps = np.diff(forced)
     if read[0] - read[-1] < supply / 2:
         raise SnmError(f"curve {name}: read node falls by {read[0] - read[-1]:.6g} V, "
                        f"less than half the supply, so it is not an inverter")

@@ -93,12 +93,7 @@ def write_trip(bl, node, supply=None, name="write sweep"):
 
 def read_probes(path):
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise WriteTripError(f"{path}: cannot read: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise WriteTripError(f"{path}: not a text file") from None
+    lines = snm.text_lines(path, WriteTripError)
 
     probes = []
     for number, line in enumerate(lines, 1):
