@@ -36,6 +36,17 @@ def text_lines(path, error=SnmError):
         raise error(f"{path}: not a text file") from None
 
 
+def numbers(fields, where, line, error=SnmError):
+    """Finite numbers of a data line, or an error that names the line."""
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise error(f"{where}: not a number in {line.strip()!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise error(f"{where}: value is not finite in {line.strip()!r}")
+    return values
+
+
 def read_curve(path):
     path = Path(path)
     lines = text_lines(path)
@@ -53,13 +64,7 @@ def read_curve(path):
         fields = line.split()
         if len(fields) != 2:
             raise SnmError(f"{path}:{number}: expected two numbers, found {line.strip()!r}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise SnmError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SnmError(f"{path}:{number}: value is not finite in {line.strip()!r}")
-        rows.append(values)
+        rows.append(numbers(fields, f"{path}:{number}", line))
 
     if not rows:
         raise SnmError(f"{path}: no data")

@@ -102,13 +102,7 @@ def read_probes(path):
             continue
         if len(fields) != 4:
             raise WriteTripError(f"{path}:{number}: expected {PROBE} LEVEL DN DNB, found {line.strip()!r}")
-        try:
-            values = tuple(float(field) for field in fields[1:])
-        except ValueError:
-            raise WriteTripError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise WriteTripError(f"{path}:{number}: value is not finite in {line.strip()!r}")
-        probes.append(values)
+        probes.append(tuple(snm.numbers(fields[1:], f"{path}:{number}", line, WriteTripError)))
 
     if not probes:
         raise WriteTripError(f"{path}: no {PROBE} lines")
