@@ -15,3 +15,12 @@ def run_module(module, *arguments, folder=None, supply=None):
         environment["SIGNOFF_VDD"] = supply
     return subprocess.run([sys.executable, "-m", module, *map(str, arguments)],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def assert_no_figure(result, message, program=None):
+    """A command that failed, printed no figure and named the cause."""
+    assert result.returncode == 1
+    assert result.stdout == ""
+    if program:
+        assert result.stderr.startswith(f"{program}: ")
+    assert message in result.stderr

@@ -41,8 +41,9 @@ def test_node_end_against_half_the_supply():
 
 def test_node_start_against_half_the_supply():
     assert not writetrip.write_trip(BL, [0.500001, 0.500001, 0.6, 0.7]).written
-    with pytest.raises(writetrip.WriteTripError, match="did not hold"):
-        writetrip.write_trip(BL, [0.5, 0.4, 0.2, 0.0])
+
+    # only the written state exists under write bias, so the cell flips at the top of the sweep
+    assert writetrip.write_trip(BL, [0.5, 0.4, 0.2, 0.0]) == writetrip.WriteTrip(1.0, True)
 
 
 def test_node_rising_back_fails():
@@ -167,11 +168,28 @@ def test_command_prints_the_margin():
     assert result.stdout == "margin_mv = 520.000\n"
 
 
-def test_command_reads_the_run_folder(tmp_path):
+def test_command_reads_both_directions_from_the_run_folder(tmp_path):
+    # trip.txt trips at 0.52 V; trip_b.txt falls from 0.7 to 0.3 between 0.4 and 0.2 V,
+    # so it passes 0.5 at 0.4 - 0.2 * 0.5 = 0.3 V
+    for first, second in (("trip.txt", "trip_b.txt"), ("trip_b.txt", "trip.txt")):
+        (tmp_path / "write.txt").write_text((CASES / first).read_text())
+        (tmp_path / "write_b.txt").write_text((CASES / second).read_text())
+        result = run(folder=tmp_path, supply="1.0")
+        assert result.returncode == 0, result.stderr
+        assert result.stdout == "margin_mv = 300.000\n"
+
+
+def test_command_needs_both_directions(tmp_path):
     (tmp_path / writetrip.SWEEP).write_text((CASES / "trip.txt").read_text())
     result = run(folder=tmp_path, supply="1.0")
-    assert result.returncode == 0, result.stderr
-    assert result.stdout == "margin_mv = 520.000\n"
+    assert result.returncode == 1
+    assert "write_b.txt" in result.stderr
+    assert result.stdout == ""
+
+
+def test_one_unwritten_direction_is_unwritten():
+    result = writetrip.write_margin([CASES / "trip.txt", CASES / "held.txt"], 1.0)
+    assert result == writetrip.WriteTrip(0.0, False)
 
 
 def test_command_prints_zero_when_not_written():

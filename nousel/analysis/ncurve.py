@@ -1,8 +1,6 @@
 import math
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
@@ -99,15 +97,7 @@ def n_curve(voltage, current, supply=None, name="N-curve"):
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     try:
-        if len(arguments) == 1:
-            path = Path(arguments[0])
-        elif not arguments:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise NCurveError("SIGNOFF_DIR is not set and no curve file was given")
-            path = Path(folder) / CURVE
-        else:
-            raise NCurveError("usage: python -m nousel.analysis.ncurve [FILE]")
+        path = snm.run_file(arguments, CURVE, "ncurve", "curve file", "FILE", NCurveError)
         supply = _checked(snm._supply)
         voltage, current = read_curve(path)
         result = n_curve(voltage, current, supply, str(path))

@@ -168,6 +168,28 @@ def _supply():
     return value
 
 
+def run_file(arguments, default, module, what, token, error=SnmError):
+    """The file named on the command line, or the default one in the sign-off run folder."""
+    if len(arguments) == 1:
+        return Path(arguments[0])
+    if arguments:
+        raise error(f"usage: python -m nousel.analysis.{module} [{token}]")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise error(f"SIGNOFF_DIR is not set and no {what} was given")
+    return Path(folder) / default
+
+
+def signoff_supply(error=SnmError):
+    try:
+        supply = _supply()
+    except SnmError as failure:
+        raise error(str(failure)) from None
+    if supply is None:
+        raise error("SIGNOFF_VDD is not set")
+    return supply
+
+
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     try:

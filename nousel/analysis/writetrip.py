@@ -9,6 +9,7 @@ import numpy as np
 from nousel.analysis import snm
 
 SWEEP = "write.txt"
+SWEEPS = ("write.txt", "write_b.txt")
 PROBE = "pulse_probe"
 MIN_POINTS = snm.MIN_POINTS
 SWEEP_TOLERANCE = snm.SWEEP_TOLERANCE
@@ -70,10 +71,11 @@ def write_trip(bl, node, supply=None, name="write sweep"):
         supply = float(bl[0])
     check_sweep(bl, node, supply, name)
 
+    # A mismatched cell can have only the written state under write bias with BL still
+    # at VDD, so it flips at the top of the sweep and its margin is the whole supply.
     half = supply / 2
     if not node[0] > half:
-        raise WriteTripError(f"{name}: node starts at {node[0]:.6g} V, not above half the supply, "
-                             f"so the cell did not hold the value to be overwritten")
+        return WriteTrip(float(bl[0]), True)
 
     below = node < half
     if not np.any(below):
@@ -89,6 +91,20 @@ def write_trip(bl, node, supply=None, name="write sweep"):
     fraction = (node[point - 1] - half) / (node[point - 1] - node[point])
     trip = bl[point - 1] + fraction * (bl[point] - bl[point - 1])
     return WriteTrip(float(trip), True)
+
+
+def write_margin(paths, supply, names=None):
+    """Least margin over the sweeps of both directions; unwritten when one direction is."""
+    if not paths:
+        raise WriteTripError("no write sweep given")
+    names = names or [str(path) for path in paths]
+    results = []
+    for path, name in zip(paths, names):
+        bl, node = read_sweep(path)
+        results.append(write_trip(bl, node, supply, name))
+    if not all(result.written for result in results):
+        return WriteTrip(0.0, False)
+    return WriteTrip(min(result.margin for result in results), True)
 
 
 def read_probes(path):
@@ -142,19 +158,17 @@ def main(arguments=None):
             if supply is None:
                 raise WriteTripError("SIGNOFF_VDD is not set, and a pulse log does not give the supply")
             result = pulse_margin(read_probes(arguments[1]), supply, arguments[1])
-        elif len(arguments) <= 1 and "--pulse" not in arguments:
+        elif "--pulse" not in arguments:
             if arguments:
-                path = Path(arguments[0])
+                paths = [Path(argument) for argument in arguments]
             else:
                 folder = os.environ.get("SIGNOFF_DIR")
                 if not folder:
                     raise WriteTripError("SIGNOFF_DIR is not set and no sweep file was given")
-                path = Path(folder) / SWEEP
-            supply = _supply()
-            bl, node = read_sweep(path)
-            result = write_trip(bl, node, supply, str(path))
+                paths = [Path(folder) / sweep for sweep in SWEEPS]
+            result = write_margin(paths, _supply())
         else:
-            raise WriteTripError("usage: python -m nousel.analysis.writetrip [FILE | --pulse LOG]")
+            raise WriteTripError("usage: python -m nousel.analysis.writetrip [FILE ... | --pulse LOG]")
     except WriteTripError as error:
         print(f"writetrip: {error}", file=sys.stderr)
         return 1
