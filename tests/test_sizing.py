@@ -20,13 +20,6 @@ FIRST_8T = {"pullup": (150, 130), "pass": (150, 130), "pulldown": (150, 130), "a
 
 
 
-@pytest.fixture(autouse=True)
-def kit(monkeypatch):
-    # as the Makefile sets them, so that plain pytest runs the simulations too
-    monkeypatch.setenv("PDK", "ihp-sg13g2")
-    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
 def test_width_below_the_kit_minimum_names_act_a():
     point = Point.of("bitcell8t", dict(FIRST_8T, access=(145, 130)))
     with pytest.raises(RuleError) as error:
