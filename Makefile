@@ -13,9 +13,9 @@ BUILD_STAMP = $(BUILD)/.built
 
 SIGNOFF_CONFIGS = signoff/primitives.toml signoff/sram8t.toml
 
-.PHONY: all venv build test signoff sizing clean
+.PHONY: all venv build compare test signoff sizing mc clean
 
-all: build
+all: build compare
 
 venv: $(VENV_STAMP)
 
@@ -29,6 +29,10 @@ build: $(BUILD_STAMP)
 $(BUILD_STAMP): $(VENV_STAMP) $(SOURCES)
 	$(VENV_PYTHON) -m nousel.build --out $(BUILD)
 	touch $@
+
+# a sign-off run that lacks rows fails here, and make goes on so the message is seen
+compare: $(VENV_STAMP)
+	-$(VENV_PYTHON) -m nousel.compare $(BUILD)/signoff/sram8t
 
 test: $(VENV_STAMP)
 	$(VENV_PYTHON) -m pytest -q
@@ -45,6 +49,11 @@ signoff: $(BUILD_STAMP)
 # the sizing study of both bitcells, outside CI; it rewrites doc/sizing.rst and doc/sizing/
 sizing: $(VENV_STAMP)
 	$(VENV_PYTHON) -m nousel.sizing --out $(BUILD)/sizing --doc doc
+
+# the Monte Carlo of both extracted bitcells, outside CI; it rewrites doc/mc.rst and doc/mc/
+mc: $(BUILD_STAMP)
+	signoff extract signoff/sram8t.toml bitcell8t bitcell6t
+	$(VENV_PYTHON) -m nousel.mc --out $(BUILD)/mc --doc doc --samples 500
 
 clean:
 	rm -rf $(BUILD)

@@ -15,9 +15,11 @@ Nousel is a Python library of layout primitives for the IHP SG13G2 process, buil
 | command | does |
 |---|---|
 | `make` | creates the environment and builds every cell into build/ |
+| `make compare` | prints the 6T against 8T comparison at every corner from the last sign-off run in build/signoff/sram8t, and is also run by `make`, which carries on when that run lacks a row |
 | `make test` | runs the unit tests with `.venv/bin/python -m pytest -q` |
 | `make signoff` | builds, then runs `signoff run` on both sign-off configurations |
 | `make sizing` | reruns the sizing study of both bitcells (3.3 minutes on 8 cores in the run that doc/sizing.rst names, outside CI) and rewrites doc/sizing.rst, its plots and doc/sizing/choice.toml |
+| `make mc` | builds, extracts both bitcells with `signoff extract` and runs the 500-sample Monte Carlo of their hold SNM, dummy-read SNM and write margin at the five corners (15.5 minutes on 8 cores in the run that doc/mc.rst names, outside CI), then rewrites doc/mc.rst, its plots and its CSV files |
 | `make clean` | removes build/ |
 
 The Makefile exports `PDK_ROOT` (default /opt/pdk) and sets `PDK=ihp-sg13g2` for every recipe. `PDK` is assigned, not defaulted, because a machine may carry another kit in its environment. The project is not installed into the environment. Every command runs from the root of the checkout, where `python -m` finds nousel and cells, and plain `pytest` in the environment runs the same tests because pyproject.toml sets the test path and the import path.
@@ -29,13 +31,30 @@ The Makefile exports `PDK_ROOT` (default /opt/pdk) and sets `PDK=ihp-sg13g2` for
 | configuration | covers |
 |---|---|
 | signoff/primitives.toml | one stand-alone instance of each laygo2 template (prim_nmos, prim_pmos, prim_ptap, prim_ntap) through DRC and LVS |
-| signoff/sram8t.toml | bitcell8t and bitcell6t against the locked specification in signoff/sram8t.limits.toml, with the hold benches of benches/ |
+| signoff/sram8t.toml | bitcell8t and bitcell6t against the locked specification in signoff/sram8t.limits.toml, with the cell benches of benches/ and the project row retention |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is an open item, and open items remain on signoff/pending, a row each with its reason. Each run leaves its report and the logs of every tool in build/signoff/NAME/.
 
+## Cell benches
+
+Each bench is a plain ngspice deck in benches/ that instantiates one cell by name and is fed from `{vdd}`. signoff runs it on the extracted netlist at the five corners of the specification, and for mismatch rows with fixed seeds 1 to 40. A bench whose figure needs more than ngspice prints is followed by a post script from nousel.analysis, which reads the run folder and prints the figure.
+
+| bench | cell | figure | method |
+|---|---|---|---|
+| hold, hold_6t | 8T, 6T | snm_mv | butterfly with WL and CAL at ground, each storage node forced in turn, largest square (nousel.analysis.snm) |
+| dummy_read, dummy_read_6t | 8T, 6T | snm_mv | the same butterfly with WL at 1.3 VDD (8T) or VDD (6T), BL and BLB at VDD, CAL at ground |
+| write, write_6t | 8T, 6T | margin_mv | BL swept down from VDD with dn high, then BLB with dnb high, WL at 1.3 VDD and CAL at -0.9 VDD (8T) or WL at VDD (6T); the smaller trip level (nousel.analysis.writetrip) |
+| write_pulse | 8T | margin_mv | highest BL level that writes within a 10 ns pulse of WL at 1.3 VDD and CAL at -0.9 VDD, judged 100 ns after the pulse, eight rounds of bisection |
+| read, read_6t | 8T, 6T | swing_mv | 16 cells on one bitline pair, the 15 unselected ones storing the value that leaks against the read; BL minus BLB 50 ns after WL rises, the smaller of both stored values (8T from discharged bitlines with CAL at VDD, 6T from precharged ones) |
+| leakage, leakage_6t | 8T, 6T | cell_pa | standby current drawn from VDD, BL and BLB, the larger of both stored values |
+| vmin | 8T | vmin_v | bisection on VDD from 0.6 V towards 0.2 V; a level passes when the sample holds and survives a dummy read for 1 us, writes in 10 ns and reads 50 mV in 50 ns, each with both values (nousel.analysis.vmin) |
+| retention | 8T | log_window_us | longest read (CAL at VDD, WL at ground) after which a column half-selected cell still holds its data, bisection in log scale from 10 ns to 10000 s, both values (nousel.analysis.retention) |
+
+Every bench prints more than its figure (the read benches the time to 50 mV and the bitline ramp rate, for example), and signoff lists those values in its run folder. `make` prints the 6T against 8T comparison of the last run at every corner, and `make mc` runs the Monte Carlo of doc/mc.rst.
+
 ## Continuous integration
 
-`.ci/run` is the CI entry point. It installs the Debian packages it needs (make, ca-certificates, python3.11 and python3.11-venv), stops with the name of any preinstalled tool that is missing, runs `make`, `make test` and `make signoff`, prints signoff/pending, and prints the wall time of each step and of the whole run. It exits non-zero when any step failed. Nothing is read from HOME, so the script passes with an empty one.
+`.ci/run` is the CI entry point. It installs the Debian packages it needs (make, ca-certificates, python3.11 and python3.11-venv), stops with the name of any preinstalled tool that is missing, runs `make`, `make test` and `make signoff`, prints the 6T against 8T comparison of that sign-off run (failing when a compared row is missing), prints signoff/pending, and prints the wall time of each step and of the whole run. It exits non-zero when any step failed. Nothing is read from HOME, so the script passes with an empty one.
 
 ## Tools
 
@@ -49,13 +68,13 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | IHP SG13G2 process kit | ihp-sg13g2 under PDK_ROOT | models, rule decks and device definitions |
 | signoff | preinstalled on the machine | the project's sign-off command |
 
-The project imports laygo2, klayout (the PyPI module `klayout.db`), numpy, scipy, jinja2 and pytest, and gdstk is pinned with them although no module imports it yet. matplotlib and pyyaml are pinned as well, because laygo2 imports them without declaring them. Every other line of requirements.txt is a dependency of these packages.
+The project imports laygo2, klayout (the PyPI module `klayout.db`), numpy, scipy, jinja2, matplotlib (the plots of the sizing and Monte Carlo reports) and pytest, and gdstk is pinned with them although no module imports it yet. pyyaml is pinned as well, because laygo2 imports it and matplotlib without declaring them. Every other line of requirements.txt is a dependency of these packages.
 
 ## Repository
 
 | path | contents |
 |---|---|
-| nousel/ | the library: technology (layers, rules, grids), laygo2 templates, GDS export, netlist rendering, SNM, N-curve and write-trip analysis, the sizing study and the build entry point |
+| nousel/ | the library: technology (layers, rules, grids), laygo2 templates, GDS export, netlist rendering, the post scripts of the benches (SNM, N-curve, write trip, read window, Vmin), the sizing study, the Monte Carlo, the 6T against 8T comparison and the build entry point |
 | cells/ | one generator for each cell, each with the size table (sizes.toml) that both its layout and its schematic are made from |
 | benches/ | ngspice testbenches and their .spiceinit |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
