@@ -34,9 +34,11 @@ missing part.
      - Both assists are used and the CAL level is the one that must hold in a timed write;
        stretch row write_pulse.
      - The sizing study scores every point with a 10 ns write at all five corners on the
-       schematic (Bitcell sizing), and the chosen 8T sizes were picked with it. Not built yet:
-       the write_pulse bench on the extracted cell, in step 3 (Every bench of the two cells on
-       the extracted layouts). Pending: nousel:bench:write_pulse.
+       schematic (Bitcell sizing), and the chosen 8T sizes were picked with it. The
+       write_pulse bench measures the extracted cell at all five corners in
+       ``signoff run signoff/sram8t.toml`` (stretch row write_pulse), and
+       tests/test_benches.py runs the deck alone. The extracted figure at SS -40 C is 84.4 mV
+       and stays listed as nousel:unmet:write_pulse (N6).
    * - R3
      - Magic's extraction for this kit gives no well capacitance, so a boost capacitor sized
        on the extracted netlist alone reaches only 1.15 VDD.
@@ -68,16 +70,21 @@ missing part.
        at FF 85 C).
      - minor
      - Budget corrected.
-     - Not built yet: read bench with 15 cells storing the leaking value (row read_swing) at
-       FF 85 C, step 3. Pending: sram8t:spec:read_swing, nousel:bench:read.
+     - The read and read_6t benches put 15 unselected cells on the bitline pair, each storing
+       the value that leaks against the read, and read both stored values. Row read_swing
+       holds at every corner in ``signoff run signoff/sram8t.toml`` (472 mV at FF 85 C, least
+       228 mV at SS -40 C). tests/test_benches.py compares the bitline ramp with the read
+       current over the extracted bitline capacitance, and the standby current with a hand
+       sum of the off devices.
    * - R7
      - Any ngspice error voids a run, so a broken 6T deck would void binding 8T rows printed by
        the same deck.
      - minor
      - The 6T and 8T have separate benches.
-     - The hold SNM is measured by two decks, hold (8T) and hold_6t (6T), each its own
-       [[bench]] in signoff/sram8t.toml. The unit test that renders each deck alone is built
-       with the remaining benches in step 3.
+     - Every figure of the two cells comes from its own deck, each its own [[bench]] in
+       signoff/sram8t.toml. tests/test_benches.py (test_each_deck_runs_alone) checks that each
+       deck instantiates one cell only, and runs it alone with its post script on the
+       extracted netlist until it prints the figure of its rows.
    * - R8
      - A cut tap-to-diffusion spacing cannot show on a lone tap.
      - minor
@@ -114,11 +121,12 @@ missing part.
        matched cell destroys data in unselected rows.
      - serious
      - retention runs 40 mismatch samples at every corner, for both stored values and the
-       worst bitline levels, and the datasheet gives mean minus three sigma of the longest
-       read as the longest time that rd may stay high.
-     - Not built yet: the retention bench with mismatch, step 3, and the datasheet, step 9.
-       Pending: nousel:bench:retention, nousel:case:read_window_mismatch,
-       nousel:view:datasheet.
+       worst bitline levels, and every sample must keep its data for the 50 ns of the read
+       (N9 gives why every sample is judged in place of mean minus three sigma).
+     - Project row retention in ``signoff run signoff/sram8t.toml``: least window 1.7 us, at
+       FF 85 C for seed 26, against 10000 s for the matched cell.
+       tests/test_benches.py (test_mismatched_cell_loses_its_data_in_a_read_that_a_matched_cell_survives)
+       holds that case. The datasheet figure waits for step 9 (nousel:view:datasheet).
    * - R13
      - Cycle 1 writes row 0, group 0 and leaves a weak level, cycle 2 writes row 0, group 3
        and the half-selected group 0 cell loses its bit, cycle 3 writes group 0 again. Every
@@ -187,8 +195,9 @@ missing part.
      - The sizing study scores every point with the pulsed write, and the chosen 8T carries
        wide pass devices and narrow access devices, which raise that figure to 187.5 mV at
        SS -40 C on the schematic (Bitcell sizing, run sizing-2026-12-23-34f3b25).
-     - make sizing (Bitcell sizing). The write_pulse bench on the extracted cell is built in
-       step 3; pending nousel:bench:write_pulse.
+     - make sizing (Bitcell sizing). On the extracted cell the write_pulse bench gives
+       84.4 mV at SS -40 C, because the extracted node capacitance slows the resolution after
+       the pulse further. The row stays listed as nousel:unmet:write_pulse with that figure.
    * - N7
      - At FS the 6T read transfer curve, with a weak pull-up, has a segment of slope near -1
        where it crosses the diagonal, so its read butterfly has three crossings close
@@ -202,3 +211,38 @@ missing part.
      - make sizing (Bitcell sizing lists the points and their reasons in
        sizing/bitcell6t_grid.csv); tests/test_sizing.py (an unmeasured point is never
        feasible).
+   * - N8
+     - The write benches swept only BL, so a mismatched cell was judged in one direction. In
+       the first 500-sample Monte Carlo 15 samples of the 8T had only the written state under
+       write bias with both bitlines at VDD and were refused as cells that did not hold.
+     - serious
+     - write and write_6t sweep BL with dn high and then BLB with dnb high and print the
+       smaller trip. A sweep that starts in the written state gives the whole supply for its
+       direction, because the other direction then limits the cell.
+     - tests/test_writetrip.py (both directions in both orders, one unwritten direction, a
+       sweep that starts written); make mc (Monte Carlo of the bitcells).
+   * - N9
+     - The read window spreads over eight decades. Most samples keep their data through
+       10000 s, because pn and pnb still hold the data when dn has leaked away, while a few
+       lose it within microseconds. Mean minus three sigma of such a spread is negative in
+       linear scale and above the worst sample in log scale.
+     - serious
+     - Row retention takes log10 of the window, searched from 10 ns to 10000 s, and requires
+       every one of the 40 samples at every corner to keep its data for 50 ns.
+     - Project row retention in ``signoff run signoff/sram8t.toml``; tests/test_retention.py.
+   * - N10
+     - The retention deck first judged a probe by its state at a stop time that ngspice
+       rounds to six digits, so for windows over a few seconds the run ended before CAL fell,
+       and its CAL pulse period of 1 s cut every window above 1 s.
+     - serious
+     - The pulse period is twice the window plus 1 s, and the time after CAL falls is at
+       least 2e-4 of the window, which the rounding cannot cut.
+     - tests/test_benches.py (the matched cell at FF 85 C keeps its data for the whole
+       10000 s).
+   * - N11
+     - The Vmin search bisects on one pass or fail per level, so a level that fails between
+       two passing levels would go unseen.
+     - minor
+     - None. Each probe logs which of its eight tests failed first, and the post script
+       refuses a log in which a failing level lies above a passing one.
+     - tests/test_vmin.py.
