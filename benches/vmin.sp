@@ -115,6 +115,7 @@ while probe < 8
       let low_node = v(xs.dn)[last]
     end
     let ok = 0
+    let swing = 0
     if test < 4
       if high_node > 0.9 * level and low_node < 0.1 * level
         let ok = 1
@@ -134,7 +135,7 @@ while probe < 8
         let ok = 1
       end
     end
-    echo "vmin_test $&level $&test $&ok"
+    echo "vmin_test $&level $&test $&high_node $&low_node $&swing $&ok"
     if ok = 0
       let pass = 0
       break

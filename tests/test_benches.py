@@ -206,3 +206,19 @@ def test_each_deck_runs_alone(listed, tmp_path, extracted):
     wanted = {row["figure"].split(".", 1)[1] for row in ROWS if row["figure"].split(".", 1)[0] == listed["name"]}
     assert wanted, listed["name"]
     assert wanted <= set(figures), (wanted, figures)
+
+
+# seeds 1 and 3 at tt give unequal values of the two stored data, one in each order
+@pytest.mark.parametrize("deck, names, pick", [
+    ("read.sp", ("swing_one_v", "swing_zero_v", "swing_mv"), min),
+    ("leakage.sp", ("one_pa", "zero_pa", "cell_pa"), max),
+])
+def test_deck_prints_the_worst_stored_value(deck, names, pick, tmp_path, extracted):
+    orders = set()
+    for seed in (1, 3):
+        figures = run(render_deck(BENCHES / deck, TT, seed, models()), extracted["bitcell8t"], tmp_path / f"seed_{seed}")
+        one, zero, printed = (figures[name] for name in names)
+        scale = 1e3 if deck == "read.sp" else 1.0
+        assert printed == pytest.approx(scale * pick(one, zero), rel=1e-5)
+        orders.add(one < zero)
+    assert orders == {True, False}

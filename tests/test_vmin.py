@@ -56,8 +56,23 @@ def test_every_probe_passes(probes):
     assert vmin.vmin(probes, NOMINAL) == vmin.Vmin(0.4, None)
 
 
+def probe(level, passed=True, failing=4):
+    """The lines that the deck prints for one probe, failing at test FAILING when it fails."""
+    lines = []
+    for test in range(vmin.TESTS if passed else failing + 1):
+        ok = passed or test < failing
+        if test < 4:
+            levels = (level, 0, 0) if ok else (level / 2, level / 2, 0)
+        elif test < 6:
+            levels = (0, level, 0) if ok else (level, 0, 0)
+        else:
+            levels = (level, 0, 0.1) if ok else (level, 0, 0.01)
+        lines.append(f"vmin_test {level} {test} {' '.join(map(str, levels))} {int(ok)}")
+    return "\n".join(lines + [f"vmin_probe {level} {int(passed)}"]) + "\n"
+
+
 def test_command_notes_the_floor_of_the_search(tmp_path):
-    (tmp_path / "run_log.txt").write_text("vmin_probe 0.6 1\nvmin_probe 0.4 1\n")
+    (tmp_path / "run_log.txt").write_text(probe(0.6) + probe(0.4))
     result = run(tmp_path / "run_log.txt")
     assert result.returncode == 0, result.stderr
     assert result.stdout == "vmin_v = 0.4\n"
@@ -88,9 +103,47 @@ def test_failing_at_a_passing_level_fails():
     ("vmin_probe 0.4 1 1", "expected 3 fields"),
 ])
 def test_garbled_line_fails(tmp_path, line, message):
-    (tmp_path / "run_log.txt").write_text(f"vmin_probe 0.6 1\n{line}\n")
-    with pytest.raises(vmin.VminError, match=f":2: {message}"):
+    (tmp_path / "run_log.txt").write_text(probe(0.6) + f"{line}\n")
+    with pytest.raises(vmin.VminError, match=f":10: {message}"):
         vmin.read_probes(tmp_path / "run_log.txt")
+
+
+# test verdicts
+
+@pytest.mark.parametrize("test, levels, passed", [
+    (0, (0.540001, 0.059999, 0), True),
+    (0, (0.54, 0.059999, 0), False),
+    (2, (0.540001, 0.06, 0), False),
+    (4, (0.059999, 0.540001, 0), True),
+    (4, (0.06, 0.540001, 0), False),
+    (5, (0.059999, 0.54, 0), False),
+    (6, (0.6, 0, 0.05), True),
+    (7, (0.6, 0, 0.049999), False),
+])
+def test_verdict_at_each_threshold(test, levels, passed):
+    assert vmin.passes(test, NOMINAL, *levels) is passed
+
+
+@pytest.mark.parametrize("text, message", [
+    ("vmin_test 0.6 0 0.6 0 0 0\nvmin_probe 0.6 0\n", "the levels pass test 0, but the deck says it fails"),
+    ("vmin_test 0.6 6 0.6 0 0.01 1\nvmin_probe 0.6 1\n", "the levels fail test 6, but the deck says it passes"),
+    ("vmin_test 0.6 1 0.6 0 0 1\nvmin_probe 0.6 0\n", "test 1 at 0.6 V comes where test 0 belongs"),
+    ("vmin_test 0.6 0 0.3 0.3 0 0\nvmin_test 0.6 1 0.6 0 0 1\nvmin_probe 0.6 0\n", "go on after test 0 failed"),
+    ("vmin_test 0.4 0 0.4 0 0 1\nvmin_probe 0.6 0\n", "stands under the probe at 0.6 V"),
+    ("vmin_test 0.6 0 0.6 0 0 1\nvmin_probe 0.6 1\n", "the tests at 0.6 V fail, but the probe says they pass"),
+    ("vmin_test 0.6 8 0.6 0 0 1\nvmin_probe 0.6 1\n", "test number is not 0 to 7"),
+    ("vmin_probe 0.6 1\n", "has no vmin_test line"),
+    ("vmin_test 0.6 0 0.6 0 0 1\n", "lines after the last vmin_probe line"),
+])
+def test_tests_that_disagree_with_their_probe_fail(tmp_path, text, message):
+    (tmp_path / "run_log.txt").write_text(text)
+    with pytest.raises(vmin.VminError, match=message):
+        vmin.read_probes(tmp_path / "run_log.txt")
+
+
+def test_probe_failing_in_the_read_is_a_failing_level(tmp_path):
+    (tmp_path / "run_log.txt").write_text(probe(0.6) + probe(0.3, False, failing=7) + probe(0.45))
+    assert vmin.read_probes(tmp_path / "run_log.txt") == [(0.6, True), (0.3, False), (0.45, True)]
 
 
 # failures from the command line
@@ -98,9 +151,9 @@ def test_garbled_line_fails(tmp_path, line, message):
 @pytest.mark.parametrize("name, supply, message", [
     ("missing_log.txt", "0.6", "cannot read"),
     ("empty_log.txt", "0.6", "no vmin_probe line"),
-    ("fields_log.txt", "0.6", ":2: expected 3 fields"),
-    ("letter_log.txt", "0.6", ":2: not a number"),
-    ("nan_log.txt", "0.6", ":2: value is not finite"),
+    ("fields_log.txt", "0.6", ":18: expected 3 fields"),
+    ("letter_log.txt", "0.6", ":18: verdict is not 0 or 1"),
+    ("nan_log.txt", "0.6", ":18: value is not finite"),
     ("out_of_order_log.txt", "0.6", "fails at 0.4 V but passes at 0.3 V"),
     ("fails_nominal_log.txt", "0.6", "fails at the nominal supply of 0.6 V"),
     ("run_log.txt", "0.600001", "not at the nominal"),

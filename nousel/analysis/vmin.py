@@ -5,6 +5,13 @@ from nousel.analysis import snm
 
 LOG = "run.log"
 PROBE = "vmin_probe"
+TEST = "vmin_test"
+TESTS = 8
+
+# hold and dummy read (tests 0 to 3), write (4, 5) and read (6, 7), as the deck judges them
+LOW = 0.1
+HIGH = 0.9
+SWING = 0.05
 
 
 class VminError(Exception):
@@ -17,21 +24,73 @@ class Vmin:
     failing: float | None
 
 
+def passes(test, level, high, low, swing):
+    """A test's verdict from the node levels and the read swing that the deck printed."""
+    if test < 4:
+        return high > HIGH * level and low < LOW * level
+    if test < 6:
+        return high < LOW * level and low > HIGH * level
+    return swing >= SWING
+
+
+def _verdict(text, where, line):
+    if text not in ("0", "1"):
+        raise VminError(f"{where}: verdict is not 0 or 1 in {line.strip()!r}")
+    return text == "1"
+
+
+def _level(text, where, line):
+    level = snm.numbers([text], where, line, VminError)[0]
+    if level <= 0:
+        raise VminError(f"{where}: supply is not positive in {line.strip()!r}")
+    return level
+
+
+def _check_probe(level, passed, tests, where):
+    """The tests of one probe run in order and stop at the first that fails."""
+    if not tests:
+        raise VminError(f"{where}: probe at {level:.6g} V has no {TEST} line")
+    for index, (test_level, test, ok) in enumerate(tests):
+        if test_level != level:
+            raise VminError(f"{where}: test {test} at {test_level:.6g} V stands under the probe at {level:.6g} V")
+        if test != index:
+            raise VminError(f"{where}: test {test} at {level:.6g} V comes where test {index} belongs")
+        if not ok and index != len(tests) - 1:
+            raise VminError(f"{where}: tests at {level:.6g} V go on after test {test} failed")
+    complete = len(tests) == TESTS and all(ok for _, _, ok in tests)
+    if complete != passed:
+        raise VminError(f"{where}: the tests at {level:.6g} V {'pass' if complete else 'fail'}, "
+                        f"but the probe says they {'pass' if passed else 'fail'}")
+
+
 def read_probes(path):
     probes = []
+    tests = []
     for number, line in enumerate(snm.text_lines(path, VminError), 1):
         fields = line.split()
-        if not fields or fields[0] != PROBE:
+        if not fields or fields[0] not in (PROBE, TEST):
             continue
         where = f"{path}:{number}"
-        if len(fields) != 3:
-            raise VminError(f"{where}: expected 3 fields in {line.strip()!r}")
-        level, verdict = snm.numbers(fields[1:], where, line, VminError)
-        if verdict not in (0, 1):
-            raise VminError(f"{where}: verdict is not 0 or 1 in {line.strip()!r}")
-        if level <= 0:
-            raise VminError(f"{where}: supply is not positive in {line.strip()!r}")
-        probes.append((level, bool(verdict)))
+        width = 3 if fields[0] == PROBE else 7
+        if len(fields) != width:
+            raise VminError(f"{where}: expected {width} fields in {line.strip()!r}")
+        level = _level(fields[1], where, line)
+        if fields[0] == TEST:
+            test, high, low, swing = snm.numbers(fields[2:6], where, line, VminError)
+            if test not in range(TESTS):
+                raise VminError(f"{where}: test number is not 0 to {TESTS - 1} in {line.strip()!r}")
+            ok = _verdict(fields[6], where, line)
+            if passes(int(test), level, high, low, swing) != ok:
+                raise VminError(f"{where}: the levels {'fail' if ok else 'pass'} test {int(test)}, "
+                                f"but the deck says it {'passes' if ok else 'fails'}")
+            tests.append((level, int(test), ok))
+        else:
+            passed = _verdict(fields[2], where, line)
+            _check_probe(level, passed, tests, where)
+            probes.append((level, passed))
+            tests = []
+    if tests:
+        raise VminError(f"{path}: {len(tests)} {TEST} lines after the last {PROBE} line")
     if not probes:
         raise VminError(f"{path}: no {PROBE} line")
     return probes
