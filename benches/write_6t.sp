@@ -10,7 +10,8 @@ vblb blb 0 {vdd}
 vwl wl 0 {vdd}
 
 * a write of each value: dn starts high and BL is swept down, then dnb starts high and BLB
-* is swept down, so a mismatched cell is judged in its harder direction
+* is swept down, so a mismatched cell is judged in its harder direction; the cell flips where
+* the overwritten node falls below the other one
 .param one = 1
 .nodeset v(xdut.dn)={one*vdd} v(xdut.dnb)={(1-one)*vdd}
 
@@ -21,11 +22,11 @@ set wr_vecnames
 let supply = @vvdd[dc]
 let step = supply / 600
 dc vbl $&supply 0 -$&step
-wrdata write.txt v(xdut.dn)
+wrdata write.txt v(xdut.dn) v(xdut.dnb)
 alterparam one = 0
 reset
 dc vblb $&supply 0 -$&step
-wrdata write_b.txt v(xdut.dnb)
+wrdata write_b.txt v(xdut.dnb) v(xdut.dn)
 .endc
 
 .end

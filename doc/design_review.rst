@@ -218,9 +218,13 @@ missing part.
      - serious
      - write and write_6t sweep BL with dn high and then BLB with dnb high and print the
        smaller trip. A sweep that starts in the written state gives the whole supply for its
-       direction, because the other direction then limits the cell.
+       direction, because the other direction then limits the cell. The cell flips where the
+       overwritten node falls below the other storage node, not through VDD/2, because in 7
+       samples of that Monte Carlo the overwritten node settled within 10 mV of VDD/2 after
+       the flip and crossed it again, and the sweep was refused.
      - tests/test_writetrip.py (both directions in both orders, one unwritten direction, a
-       sweep that starts written); make mc (Monte Carlo of the bitcells).
+       sweep that starts written, the sweep of seed 95 at tt); make mc (Monte Carlo of the
+       bitcells).
    * - N9
      - The read window spreads over eight decades. Most samples keep their data through
        10000 s, because pn and pnb still hold the data when dn has leaked away, while a few

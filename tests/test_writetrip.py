@@ -230,3 +230,39 @@ def test_command_needs_the_run_folder():
     result = run()
     assert result.returncode == 1
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# trip against the other storage node
+
+def test_trip_where_the_node_falls_below_the_other():
+    # node - other is 0.4, 0.2, -0.2, -0.6: the crossing is halfway between 0.6 and 0.3 V
+    result = writetrip.write_trip([1.0, 0.6, 0.3, 0.0], [0.9, 0.7, 0.5, 0.2], 1.0, other=[0.5, 0.5, 0.7, 0.8])
+    assert result == writetrip.WriteTrip(pytest.approx(0.45, abs=1e-12), True)
+
+
+@pytest.mark.parametrize("level, margin", [
+    # 1 uV below the other node at 0.3 V trips between 0.6 and 0.3 V
+    (0.499999, 0.6 - 0.3 * 0.5 / 0.500001),
+    # 1 uV above it trips only between 0.3 and 0 V
+    (0.500001, 0.3 - 0.3 * 0.000001 / 1.000001),
+])
+def test_node_just_below_and_above_the_other(level, margin):
+    result = writetrip.write_trip([1.0, 0.6, 0.3, 0.0], [1.0, 0.6, level, 0.0], 1.0, other=[0.0, 0.1, 0.5, 1.0])
+    assert result.written
+    assert result.margin == pytest.approx(margin, abs=1e-9)
+
+
+def test_node_rising_above_the_other_again_fails():
+    with pytest.raises(writetrip.WriteTripError, match="above the other node again at point 3"):
+        writetrip.write_trip([1.0, 0.6, 0.3, 0.0], [1.0, 0.2, 0.6, 0.0], 1.0, other=[0.0, 0.5, 0.5, 1.0])
+
+
+def test_mismatched_sweep_that_hovers_at_half_the_supply():
+    # seed 95 at tt: dnb falls to 0.294 V at BLB = 0.402 V, creeps back to 0.305 V and falls again,
+    # which half the supply cannot judge but the node difference can
+    bl, node, other = writetrip.read_sweep(CASES / "seed95_tt_write_b.txt")
+    with pytest.raises(writetrip.WriteTripError, match="above half the supply again"):
+        writetrip.write_trip(bl, node, 0.6)
+    result = writetrip.write_trip(bl, node, 0.6, other=other)
+    assert result.written
+    assert 0.39 < result.margin < 0.42

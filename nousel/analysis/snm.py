@@ -10,6 +10,8 @@ CURVE_B = "vtc_b.txt"
 MIN_POINTS = 4
 SWEEP_TOLERANCE = 1e-3
 
+COUNTS = {2: "two", 3: "three"}
+
 # gaps under 1 uV, the simulator's vntol, count as curves that touch
 CLOSED = 1e-6
 
@@ -47,14 +49,16 @@ def numbers(fields, where, line, error=SnmError):
     return values
 
 
-def read_curve(path):
+def read_columns(path, counts=(2,)):
+    """Columns of a wrdata file, whose rows all hold one of the given numbers of values."""
     path = Path(path)
     lines = text_lines(path)
+    words = " or ".join(COUNTS[count] for count in counts)
 
     # wrdata with wr_vecnames writes one line of vector names first
     if lines and lines[0].split() and not any(_is_number(field) for field in lines[0].split()):
-        if len(lines[0].split()) != 2:
-            raise SnmError(f"{path}:1: expected two column names, found {lines[0].strip()!r}")
+        if len(lines[0].split()) not in counts:
+            raise SnmError(f"{path}:1: expected {words} column names, found {lines[0].strip()!r}")
         start = 1
     else:
         start = 0
@@ -62,14 +66,18 @@ def read_curve(path):
     rows = []
     for number, line in enumerate(lines[start:], start + 1):
         fields = line.split()
-        if len(fields) != 2:
-            raise SnmError(f"{path}:{number}: expected two numbers, found {line.strip()!r}")
+        if len(fields) not in counts or (rows and len(fields) != len(rows[0])):
+            raise SnmError(f"{path}:{number}: expected {COUNTS[len(rows[0])] if rows else words} numbers, "
+                           f"found {line.strip()!r}")
         rows.append(numbers(fields, f"{path}:{number}", line))
 
     if not rows:
         raise SnmError(f"{path}: no data")
-    table = np.array(rows)
-    return table[:, 0], table[:, 1]
+    return tuple(np.array(rows).T)
+
+
+def read_curve(path):
+    return read_columns(path)
 
 
 def check_sweep(name, forced, supply, error=SnmError):

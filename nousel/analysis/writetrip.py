@@ -37,7 +37,8 @@ def _checked(call, *arguments):
 
 
 def read_sweep(path):
-    return _checked(snm.read_curve, path)
+    """BL and the overwritten node, and the other storage node where the sweep holds it."""
+    return _checked(snm.read_columns, path, (2, 3))
 
 
 def _check_supply(supply, name):
@@ -64,31 +65,38 @@ def check_sweep(bl, node, supply, name="write sweep"):
         raise WriteTripError(f"{name}: sweep ends at {bl[-1]:.6g} V, not at 0")
 
 
-def write_trip(bl, node, supply=None, name="write sweep"):
+def write_trip(bl, node, supply=None, name="write sweep", other=None):
+    """BL level at which the cell flips: the overwritten node falls through half the supply,
+    or, where the other node is given, falls below it."""
     bl = np.asarray(bl, dtype=float)
     node = np.asarray(node, dtype=float)
     if supply is None and len(bl):
         supply = float(bl[0])
     check_sweep(bl, node, supply, name)
+    if other is None:
+        signal, words = node - supply / 2, "half the supply"
+    else:
+        other = np.asarray(other, dtype=float)
+        check_sweep(bl, other, supply, name)
+        signal, words = node - other, "the other node"
 
     # A mismatched cell can have only the written state under write bias with BL still
     # at VDD, so it flips at the top of the sweep and its margin is the whole supply.
-    half = supply / 2
-    if not node[0] > half:
+    if not signal[0] > 0:
         return WriteTrip(float(bl[0]), True)
 
-    below = node < half
+    below = signal < 0
     if not np.any(below):
         return WriteTrip(0.0, False)
     point = int(np.argmax(below))
 
-    above = np.flatnonzero(node[point:] > half)
+    above = np.flatnonzero(signal[point:] > 0)
     if len(above):
         again = point + int(above[0])
-        raise WriteTripError(f"{name}: node rises above half the supply again at point {again + 1} "
+        raise WriteTripError(f"{name}: node rises above {words} again at point {again + 1} "
                              f"({bl[again]:.7g} V), so the sweep is not a single write")
 
-    fraction = (node[point - 1] - half) / (node[point - 1] - node[point])
+    fraction = signal[point - 1] / (signal[point - 1] - signal[point])
     trip = bl[point - 1] + fraction * (bl[point] - bl[point - 1])
     return WriteTrip(float(trip), True)
 
@@ -100,8 +108,8 @@ def write_margin(paths, supply, names=None):
     names = names or [str(path) for path in paths]
     results = []
     for path, name in zip(paths, names):
-        bl, node = read_sweep(path)
-        results.append(write_trip(bl, node, supply, name))
+        bl, node, *other = read_sweep(path)
+        results.append(write_trip(bl, node, supply, name, *other))
     if not all(result.written for result in results):
         return WriteTrip(0.0, False)
     return WriteTrip(min(result.margin for result in results), True)

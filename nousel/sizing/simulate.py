@@ -120,7 +120,8 @@ def measure(job, text):
             figures.update(svnm=1e3 * result.svnm, sinm=1e6 * result.sinm,
                            wtv=1e3 * result.wtv, wti=1e6 * result.wti)
         if "write" in job.analyses:
-            result = writetrip.write_trip(*writetrip.read_sweep(folder / "write.txt"), vdd)
+            bl, node, *other = writetrip.read_sweep(folder / "write.txt")
+            result = writetrip.write_trip(bl, node, vdd, "write.txt", *other)
             figures["write"] = 1e3 * result.margin
         if "current" in job.analyses:
             current = printed(text, "iread_ua", folder / "run.log")
