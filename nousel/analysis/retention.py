@@ -35,14 +35,7 @@ def read_log(path):
     """Probes and the deck's kept windows, by stored value."""
     probes = {value: [] for value in VALUES}
     kept = {}
-    for number, line in enumerate(snm.text_lines(path, RetentionError), 1):
-        fields = line.split()
-        if not fields or fields[0] not in (PROBE, KEPT):
-            continue
-        where = f"{path}:{number}"
-        width = 5 if fields[0] == PROBE else 3
-        if len(fields) != width:
-            raise RetentionError(f"{where}: expected {width} fields in {line.strip()!r}")
+    for fields, where, line in snm.tagged_lines(path, {PROBE: 5, KEPT: 3}, RetentionError):
         value = _value(fields[1], where, line)
         numbers = snm.numbers(fields[2:], where, line, RetentionError)
         if numbers[0] < 0:

@@ -38,6 +38,19 @@ def text_lines(path, error=SnmError):
         raise error(f"{path}: not a text file") from None
 
 
+def tagged_lines(path, widths, error=SnmError):
+    """Fields of every log line whose first word is a tag of WIDTHS, with its place; each tag
+    has the number of fields that WIDTHS gives it."""
+    for number, line in enumerate(text_lines(path, error), 1):
+        fields = line.split()
+        if not fields or fields[0] not in widths:
+            continue
+        where = f"{path}:{number}"
+        if len(fields) != widths[fields[0]]:
+            raise error(f"{where}: expected {widths[fields[0]]} fields in {line.strip()!r}")
+        yield fields, where, line
+
+
 def numbers(fields, where, line, error=SnmError):
     """Finite numbers of a data line, or an error that names the line."""
     try:

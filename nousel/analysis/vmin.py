@@ -66,14 +66,7 @@ def _check_probe(level, passed, tests, where):
 def read_probes(path):
     probes = []
     tests = []
-    for number, line in enumerate(snm.text_lines(path, VminError), 1):
-        fields = line.split()
-        if not fields or fields[0] not in (PROBE, TEST):
-            continue
-        where = f"{path}:{number}"
-        width = 3 if fields[0] == PROBE else 7
-        if len(fields) != width:
-            raise VminError(f"{where}: expected {width} fields in {line.strip()!r}")
+    for fields, where, line in snm.tagged_lines(path, {PROBE: 3, TEST: 7}, VminError):
         level = _level(fields[1], where, line)
         if fields[0] == TEST:
             test, high, low, swing = snm.numbers(fields[2:6], where, line, VminError)
