@@ -19,7 +19,7 @@ Nousel is a Python library of layout primitives for the IHP SG13G2 process, buil
 | `make test` | runs the unit tests with `.venv/bin/python -m pytest -q` |
 | `make signoff` | builds, then runs `signoff run` on both sign-off configurations |
 | `make sizing` | reruns the sizing study of both bitcells (3.3 minutes on 8 cores in the run that doc/sizing.rst names, outside CI) and rewrites doc/sizing.rst, its plots and doc/sizing/choice.toml |
-| `make mc` | builds, extracts both bitcells with `signoff extract` and runs the 500-sample Monte Carlo of their hold SNM, dummy-read SNM and write margin at the five corners (15.5 minutes on 8 cores in the run that doc/mc.rst names, outside CI), then rewrites doc/mc.rst, its plots and its CSV files |
+| `make mc` | builds, extracts both bitcells with `signoff extract` and runs the 500-sample Monte Carlo of their hold SNM, dummy-read SNM and write margin at the five corners (10.0 minutes on 8 cores in the run that doc/mc.rst names, outside CI), then rewrites doc/mc.rst, its plots and its CSV files |
 | `make clean` | removes build/ |
 
 The Makefile exports `PDK_ROOT` (default /opt/pdk) and sets `PDK=ihp-sg13g2` for every recipe. `PDK` is assigned, not defaulted, because a machine may carry another kit in its environment. The project is not installed into the environment. Every command runs from the root of the checkout, where `python -m` finds nousel and cells, and plain `pytest` in the environment runs the same tests because pyproject.toml sets the test path and the import path.
