@@ -38,7 +38,7 @@ missing part.
        write_pulse bench measures the extracted cell at all five corners in
        ``signoff run signoff/sram8t.toml`` (stretch row write_pulse), and
        tests/test_benches.py runs the deck alone. The extracted figure at SS -40 C is 84.4 mV
-       and stays listed as nousel:unmet:write_pulse (N6).
+       in the .ci/run of commit b6e9da5 and stays listed as nousel:unmet:write_pulse (N6).
    * - R3
      - Magic's extraction for this kit gives no well capacitance, so a boost capacitor sized
        on the extracted netlist alone reaches only 1.15 VDD.
@@ -73,7 +73,7 @@ missing part.
      - The read and read_6t benches put 15 unselected cells on the bitline pair, each storing
        the value that leaks against the read, and read both stored values. Row read_swing
        holds at every corner in ``signoff run signoff/sram8t.toml`` (472 mV at FF 85 C, least
-       228 mV at SS -40 C). tests/test_benches.py compares the bitline ramp with the read
+       228 mV at SS -40 C, in the .ci/run of commit b6e9da5). tests/test_benches.py compares the bitline ramp with the read
        current over the extracted bitline capacitance, and the standby current with a hand
        sum of the off devices.
    * - R7
@@ -124,7 +124,8 @@ missing part.
        worst bitline levels, and every sample must keep its data for the 50 ns of the read
        (N9 gives why every sample is judged in place of mean minus three sigma).
      - Project row retention in ``signoff run signoff/sram8t.toml``: least window 1.7 us, at
-       FF 85 C for seed 26, against 10000 s for the matched cell.
+       FF 85 C for seed 26, in the .ci/run of commit b6e9da5, against 10000 s for the matched
+       cell.
        tests/test_benches.py (test_mismatched_cell_loses_its_data_in_a_read_that_a_matched_cell_survives)
        holds that case. The datasheet figure waits for step 9 (nousel:view:datasheet).
    * - R13
@@ -196,7 +197,7 @@ missing part.
        wide pass devices and narrow access devices, which raise that figure to 187.5 mV at
        SS -40 C on the schematic (Bitcell sizing, run sizing-2026-12-23-34f3b25).
      - make sizing (Bitcell sizing). On the extracted cell the write_pulse bench gives
-       84.4 mV at SS -40 C, because the extracted node capacitance slows the resolution after
+       84.4 mV at SS -40 C in the .ci/run of commit b6e9da5, because the extracted node capacitance slows the resolution after
        the pulse further. The row stays listed as nousel:unmet:write_pulse with that figure.
    * - N7
      - At FS the 6T read transfer curve, with a weak pull-up, has a segment of slope near -1
@@ -213,15 +214,17 @@ missing part.
        feasible).
    * - N8
      - The write benches swept only BL, so a mismatched cell was judged in one direction. In
-       the first 500-sample Monte Carlo 15 samples of the 8T had only the written state under
-       write bias with both bitlines at VDD and were refused as cells that did not hold.
+       a 500-sample run of make mc on the tree of commit 041e199 with the first benches not
+       yet committed, 15 samples of the 8T had only the written state under write bias with
+       both bitlines at VDD and were refused as cells that did not hold.
      - serious
      - write and write_6t sweep BL with dn high and then BLB with dnb high and print the
        smaller trip. A sweep that starts in the written state gives the whole supply for its
        direction, because the other direction then limits the cell. The cell flips where the
        overwritten node falls below the other storage node, not through VDD/2, because in 7
-       samples of that Monte Carlo the overwritten node settled within 10 mV of VDD/2 after
-       the flip and crossed it again, and the sweep was refused.
+       samples of the next such run, with both directions, the overwritten node settled
+       within 10 mV of VDD/2 after the flip and crossed it again, and the sweep was refused.
+       In the run that Monte Carlo of the bitcells names every 8T sample gives a figure.
      - tests/test_writetrip.py (both directions in both orders, one unwritten direction, a
        sweep that starts written, the sweep of seed 95 at tt); make mc (Monte Carlo of the
        bitcells).
