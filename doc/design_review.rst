@@ -253,3 +253,21 @@ missing part.
      - None. Each probe logs which of its eight tests failed first, and the post script
        refuses a log in which a failing level lies above a passing one.
      - tests/test_vmin.py.
+   * - N12
+     - On the extracted 8T the 10 ns write at SS -40 C misses its stretch row (84.4 mV against
+       100 mV). The sizing study scores the pulsed write on the schematic, where a wider
+       pull-up fights the write and lowers the figure (1.78 against 1.875 for pull-up 0.20).
+       On the extracted cell the wiring capacitance of dn and dnb makes the resolution after
+       the pulse the slow part, and a wider P2 speeds it, so the two netlists disagree in
+       direction.
+     - minor
+     - None yet. Attempts in a clone of commit b6e9da5, each with ``signoff sim
+       signoff/sram8t.toml write_pulse --corner ss_cold`` on the extracted cell: pull-up 0.20
+       gives 93.8 mV, pull-up 0.30 gives 117.2 mV, access 0.20, pull-down 0.20 and pass 0.30
+       each give 84.4 mV, pull-up 0.30 with pull-down 0.20 gives 112.5 mV. Pull-up 0.30 passes
+       DRC and LVS at 12.382 um2 (ratio 1.449), and its hold SNM, dummy-read SNM and write
+       margin stay met at all five corners in the same clone (the read, mismatch, Vmin and
+       retention rows were not run for it), but the sizes stay those of the sizing study until the study takes
+       the pulsed write from extracted candidates.
+     - Pending nousel:unmet:write_pulse and nousel:study:extracted_pulse.
+
