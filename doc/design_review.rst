@@ -90,8 +90,10 @@ missing part.
      - minor
      - The fault is planted in the tap template and judged by DRC in the sram8t
        configuration, where the half-taps meet the MOS rows.
-     - Not built yet: [[fault]] tap_spacing_cut, step 8. Pending:
-       nousel:fault:tap_spacing_cut.
+     - [[fault]] tap_spacing_cut in signoff/sram8t.toml: the patch tests/faults/tap_spacing_cut.patch
+       draws the tap strip 500 nm taller with its enclosures kept, and the drc of
+       ``signoff run signoff/sram8t.toml`` turns from pass to fail. The kit's deck finds Act.b
+       in both bitcells on the patched copy.
    * - R9
      - The fourfold pull-up fault survives (write margin about 258 mV with it) and its
        pending row blocks a release.

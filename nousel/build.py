@@ -1,6 +1,7 @@
 import argparse
 from pathlib import Path
 
+from cells.arrays import layout as arrays
 from cells.bitcell6t import layout as bitcell6t
 from cells.bitcell8t import layout as bitcell8t
 from cells.primitives import layout as primitives
@@ -18,6 +19,10 @@ def build(out):
     for name, table in primitives.tables().items():
         write_table(table, out / "netlist")
         primitives.build(name, out / "gds" / f"{name}.gds")
+        print(f"built {name}")
+    for name in arrays.ARRAYS:
+        write_table(arrays.table(name), out / "netlist")
+        arrays.build(name, out / "gds" / f"{name}.gds")
         print(f"built {name}")
 
 

@@ -7,12 +7,12 @@ from nousel.tech.rules import rule
 from nousel.templates import contact_gate_space, geometry_of, nmos_row, pmos_row, poly_contact
 
 
-def build(path, sizes=None):
+def draw(sizes=None, labels=True):
     sizes = sizes or cell_sizes("bitcell6t")
     n1, n2, n3, n4 = (sizes[name] for name in ("n1", "n2", "n3", "n4"))
     p1, p2 = sizes["p1"], sizes["p2"]
     length = n1.l
-    cell = CellLayout("bitcell6t")
+    cell = CellLayout("bitcell6t", labels=labels)
     stack = bottom_stack()
     margin = rule("Act.b") // 2
 
@@ -97,7 +97,12 @@ def build(path, sizes=None):
     wl_stack(cell, stack, wl_left, via_x)
     wl_stack(cell, stack, wl_right, width - via_x)
     wordline(cell, stack, width)
-    return cell.export(path), (width, height)
+    return cell, (width, height)
+
+
+def build(path, sizes=None):
+    cell, size = draw(sizes)
+    return cell.export(path), size
 
 
 if __name__ == "__main__":

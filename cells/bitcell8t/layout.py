@@ -9,12 +9,12 @@ from nousel.tech.rules import rule
 from nousel.templates import contact_gate_space, geometry_of, nmos_row, pmos_row, poly_contact, via1
 
 
-def build(path, sizes=None):
+def draw(sizes=None, labels=True):
     sizes = sizes or cell_sizes("bitcell8t")
     n1, n2, n3, n4 = (sizes[name] for name in ("n1", "n2", "n3", "n4"))
     p1, p2, p3, p4 = (sizes[name] for name in ("p1", "p2", "p3", "p4"))
     length = n1.l
-    cell = CellLayout("bitcell8t")
+    cell = CellLayout("bitcell8t", labels=labels)
     stack = bottom_stack()
     margin = rule("Act.b") // 2
     line = CONTACT // 2
@@ -167,7 +167,12 @@ def build(path, sizes=None):
     wl_stack(cell, stack, wl_left, via_x, pad_bottom=wl_pad_bottom)
     wl_stack(cell, stack, wl_right, width - via_x, pad_bottom=wl_pad_bottom)
     wordline(cell, stack, width)
-    return cell.export(path), (width, height)
+    return cell, (width, height)
+
+
+def build(path, sizes=None):
+    cell, size = draw(sizes)
+    return cell.export(path), size
 
 
 if __name__ == "__main__":

@@ -4,7 +4,8 @@ from nousel.bitcell import CONTACT, HALF, M1_SPACE, PAD, RAIL, snap
 from nousel.layout import CellLayout
 from nousel.netlist import load_library
 from nousel.tech.rules import rule
-from nousel.templates import geometry_of, nmos_row, ntap, pmos_row, poly_contact, ptap
+from nousel.templates import (STRIP, geometry_of, hole_around, isolated_well, isolation_reach, nmos_row, ntap,
+                              pmos_row, poly_contact, ptap, ptap_ring)
 
 SIZES = Path(__file__).with_name("sizes.toml")
 TAP_LENGTH = 1000
@@ -59,6 +60,44 @@ def _mos(cell, table, kind):
         cell.rect("NWell", 0, bottom, width, tap_y + pad + rule("NW.e"))
 
 
+def _ringed(cell, table, kind):
+    """One NMOS inside a closed ptap ring, alone or in its isolated well."""
+    device = next(iter(table.devices.values()))
+    margin = rule("Act.b") // 2
+    row = geometry_of({"w": [device.w], "l": device.l, "margin": margin})
+    reach = max(PAD, device.w) // 2
+    metal_length = snap(-(-rule("M1.d") // CONTACT))
+    gate_metal = _gate_metal()
+    pad = PAD // 2
+
+    # drain and source metal reaches down, the gate contact sits above the row
+    sd = (-HALF, HALF + rule("M1.c1") - metal_length, HALF, HALF + rule("M1.c1"))
+    contact_bottom = max(reach + rule("Cnt.e"), sd[3] + M1_SPACE)
+    gate_y = contact_bottom + HALF
+    poly = (-device.w // 2 - rule("Gat.c"), gate_y + pad)
+    cell.place(nmos_row, (0, 0), w=[device.w], l=device.l, margin=margin, poly=[poly], sd_metal=[sd, sd])
+    cell.place(poly_contact, (row.gates[0], gate_y), metal=gate_metal)
+    x0, y0, x1, y1 = gate_metal
+    cell.port(device.g, "Metal1", row.gates[0] + x0, gate_y + y0, row.gates[0] + x1, gate_y + y1)
+    for x, net in zip(row.contacts, (device.d, device.s)):
+        cell.port(net, "Metal1", x - HALF, sd[1], x + HALF, sd[3])
+
+    # ring around the drawn extent
+    left, bottom, right, top = hole_around(cell.extents(["Activ", "GatPoly", "Metal1", "Cont"]))
+    width, height = right - left, top - bottom
+    if kind == "ptap_ring":
+        cell.place(ptap_ring, (left, bottom), width=width, height=height, net=device.b)
+    else:
+        isolation = next(port for port in table.ports if port not in (device.d, device.g, device.s, device.b))
+        cell.place(isolated_well, (left, bottom), width=width, height=height, body=device.b,
+                   isolation=isolation)
+    cell.port(device.b, "Metal1", left - STRIP, bottom - STRIP, right + STRIP, bottom)
+    if kind == "isolated":
+        _, tap, _ = isolation_reach()
+        low = bottom - STRIP - tap
+        cell.port(isolation, "Metal1", left - STRIP - tap - STRIP, low - STRIP, right + STRIP + tap + STRIP, low)
+
+
 def _tap(cell, table, kind):
     template, net = (ptap, "vss") if kind == "ptap" else (ntap, "vdd")
     cell.place(template, (0, 0), length=TAP_LENGTH, rail=RAIL, net=net)
@@ -66,7 +105,9 @@ def _tap(cell, table, kind):
 
 
 DRAW = {"prim_nmos": lambda c, t: _mos(c, t, "nmos"), "prim_pmos": lambda c, t: _mos(c, t, "pmos"),
-        "prim_ptap": lambda c, t: _tap(c, t, "ptap"), "prim_ntap": lambda c, t: _tap(c, t, "ntap")}
+        "prim_ptap": lambda c, t: _tap(c, t, "ptap"), "prim_ntap": lambda c, t: _tap(c, t, "ntap"),
+        "prim_ptap_ring": lambda c, t: _ringed(c, t, "ptap_ring"),
+        "prim_iso_nmos": lambda c, t: _ringed(c, t, "isolated")}
 
 
 def tables():

@@ -73,6 +73,38 @@ def resized(table, sizes):
     return replace(table, devices=devices, source=f"{table.source} with sizing changes")
 
 
+def arrayed(table, name, rows, columns, row_ports, shared_ports):
+    """Flat table of rows x columns copies of a cell, its inner nets renamed per copy.
+
+    Ports in row_ports take the row index, those in shared_ports stay as they are, and the others
+    take the column index.
+    """
+    row_ports, shared_ports = list(row_ports), list(shared_ports)
+    column_ports = [port for port in table.ports if port not in row_ports + shared_ports]
+
+    def net(pin, row, column):
+        if pin in shared_ports:
+            return pin
+        if pin in row_ports:
+            return f"{pin}[{row}]"
+        if pin in column_ports:
+            return f"{pin}[{column}]"
+        return f"{pin}_r{row}_c{column}"
+
+    devices = {}
+    for row in range(rows):
+        for column in range(columns):
+            for device in table.devices.values():
+                copy = replace(device, name=f"{device.name}_r{row}_c{column}",
+                               **{pin: net(getattr(device, pin), row, column) for pin in "dgsb"})
+                devices[copy.name] = copy
+    ports = [f"{port}[{column}]" for port in column_ports for column in range(columns)]
+    ports += [f"{port}[{row}]" for port in row_ports for row in range(rows)]
+    ports += [port for port in table.ports if port in shared_ports]
+    source = f"{table.source}, {rows} rows by {columns} columns of {table.cell}"
+    return SizeTable(name, ports, [], devices, source)
+
+
 def load_sizes(path):
     path = Path(path)
     with path.open("rb") as handle:

@@ -55,3 +55,53 @@ def routing_grid(lower, upper, via_template, origin=(0, 0)):
         vextension0=CM([width[vertical] // 2]),
         hextension0=CM([width[horizontal] // 2]),
     )
+
+
+def mirrored_tracks(tracks, pitch, count):
+    """Tracks of count cells in a line on pitch, every other cell mirrored.
+
+    Both tracks and the result map a position to the width of its wire. Where two cells put a wire
+    on the same position, the wider one is kept.
+    """
+    positions = {}
+    for index in range(count):
+        for track, width in tracks.items():
+            position = index * pitch + (track if index % 2 == 0 else pitch - track)
+            positions[position] = max(width, positions.get(position, 0))
+    return dict(sorted(positions.items()))
+
+
+def _axis(name, tracks):
+    if not tracks:
+        raise ValueError(f"grid {name} has no tracks")
+    positions = sorted(tracks)
+    # the scope runs one step past the last track, so the grid never repeats inside the tracks
+    return OneDimGrid(name=name, scope=[positions[0], positions[-1] + rule("grid")], elements=positions)
+
+
+def track_grid(vertical, horizontal, xs, ys, vextension=0, hextension=0):
+    """Routing grid without vias whose tracks xs and ys map each position to the width of its wire.
+
+    A wire ends on a crossing track, extended by vextension if it runs vertically and by hextension
+    if it runs horizontally.
+    """
+    xs, ys = dict(sorted(xs.items())), dict(sorted(ys.items()))
+    return RoutingGrid(
+        name=f"{vertical}_{horizontal}_tracks",
+        vgrid=_axis(f"{vertical}_x", xs),
+        hgrid=_axis(f"{horizontal}_y", ys),
+        vwidth=CM(list(xs.values())),
+        hwidth=CM(list(ys.values())),
+        vextension=CM([vextension] * len(xs)),
+        hextension=CM([hextension] * len(ys)),
+        vlayer=CM([[vertical, "drawing"]] * len(xs), dtype=object),
+        hlayer=CM([[horizontal, "drawing"]] * len(ys), dtype=object),
+        pin_vlayer=CM([[vertical, "pin"]] * len(xs), dtype=object),
+        pin_hlayer=CM([[horizontal, "pin"]] * len(ys), dtype=object),
+        viamap=CMA(elements=np.array([[None]], dtype=object), dtype=object),
+        xcolor=CM([None] * len(xs), dtype=object),
+        ycolor=CM([None] * len(ys), dtype=object),
+        primary_grid="vertical",
+        vextension0=CM([vextension] * len(xs)),
+        hextension0=CM([hextension] * len(ys)),
+    )

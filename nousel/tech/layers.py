@@ -9,6 +9,11 @@ LAYERS = {
     "Via1": {"drawing": (19, 0)},
     "Via2": {"drawing": (29, 0)},
     "NWell": {"drawing": (31, 0)},
+    "nBuLay": {"drawing": (32, 0)},
+    "Metal4": {"drawing": (50, 0), "pin": (50, 2), "label": (50, 25)},
+    "Metal5": {"drawing": (67, 0), "pin": (67, 2), "label": (67, 25)},
+    "TopMetal1": {"drawing": (126, 0), "pin": (126, 2), "label": (126, 25)},
+    "TopMetal2": {"drawing": (134, 0), "pin": (134, 2), "label": (134, 25)},
     "prBoundary": {"drawing": (189, 0)},
 }
 

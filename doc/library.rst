@@ -1,0 +1,113 @@
+Layout library
+==============
+
+Every cell is drawn from the laygo2 templates of nousel/templates, with the rule values of
+nousel/tech. Each value there names its section of the SG13G2 Layout Rules, and a template
+asked for a size below its rules, or off the 5 nm drawing grid, raises an error that names
+the rule. Every template has a stand-alone instance in signoff/primitives.toml, which goes
+through the kit's DRC and LVS on every sign-off run.
+
+Templates
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - template
+     - draws
+     - instance
+   * - nmos_row, pmos_row
+     - one diffusion with its gates, source and drain contacts and, for the PMOS, its pSD and
+       n-well
+     - prim_nmos, prim_pmos
+   * - ptap, ntap
+     - a tap strip with its contacts and Metal1 rail, the bitcells' half-taps
+     - prim_ptap, prim_ntap
+   * - ptap_ring
+     - a closed ptap ring around a given hole, Metal1 over its contacts
+     - prim_ptap_ring (one NMOS of 0.30/0.13 in the ring)
+   * - isolated_well
+     - an isolated p-well for NMOS: a ptap ring (the body net) inside an n-well ring with an
+       ntap ring (the isolation net), nBuLay under the whole well
+     - prim_iso_nmos (one NMOS of 0.30/0.13, its bulk on the port vb, the well on viso)
+   * - poly_contact, via1, via2
+     - a gate contact and the Via1 and Via2 stacks
+     - inside every other instance
+
+Rings
+-----
+
+A ring is placed by the lower left corner of its hole, the area left free for what it
+encloses. ``hole_around`` gives the hole that clears a set of drawn extents by Act.b and pSD.d
+(Activ), Gat.d (GatPoly), M1.b (Metal1) and Cnt.b (Cont). The ring strip is the contact pad,
+Cnt.a plus twice Cnt.c (300 nm), and its Metal1 covers the whole strip. Contacts run at the
+tightest pitch along the top and bottom strips and between them on the sides. The smallest
+hole is 370 nm, because the pSD ring must leave a notch of pSD.b (310 nm) after its pSD.c1
+enclosure on both sides. Every hole from 370 nm to two contact pitches beyond it, in 5 nm
+steps, passes the kit's DRC deck in tests/test_ring.py.
+
+The isolated well is built outward from the outer edge of its ptap ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - edge
+     - distance (nm)
+     - rule
+   * - n-well ring, inner edge
+     - 390
+     - nmosi.c, NWell space to isolated p-well Activ
+   * - ntap ring, inner edge
+     - 630
+     - NW.e, NWell enclosure of its tie
+   * - n-well ring and nBuLay, outer edge
+     - 1240
+     - nmosi.b, nBuLay enclosure of isolated p-well Activ
+
+The n-well ring is therefore 850 nm wide, over the 620 nm of nmosi.d, and lies wholly on the
+nBuLay. The ptap ring with a 1 um hole thus takes a square of 4.08 um on a side. Magic extracts
+the body of prim_iso_nmos as its own net, apart from the substrate, so the NMOS bulk matches
+the port vb in LVS.
+
+Arrays
+------
+
+``place_array`` places a drawn cell in rows and columns on the pitch of its prBoundary. Every
+other row is mirrored about x, so neighbouring rows share the ptap or ntap half-tap on their
+common edge, and every other column is mirrored about y. The cell is drawn without labels for
+this, and the array labels its own ports once at the top level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - port
+     - layer
+     - joined by
+   * - bl[j], blb[j], cal[j]
+     - Metal2
+     - one route per column over the full array height
+   * - wl[i]
+     - Metal3
+     - one route per row over the full array width
+   * - vss
+     - Metal1
+     - a route along every ptap rail, and a strap at the left side that joins the rows
+   * - vdd
+     - Metal1
+     - a route along every ntap rail, and a strap at the right side that joins the rows
+
+The routes are laid on routing grids whose tracks are the cell's own port tracks, repeated on
+the pitch and mirrored (``track_grid`` and ``mirrored_tracks`` in nousel/tech). The straps sit
+M1.b outside the nearest other Metal1, with the least width M1.a. Every port is therefore one
+piece of metal, since the kit's LVS would also join the vss rails through the substrate and
+hide a missing strap. Abutted cells leave the ptap pSD pieces 150 nm apart, so the placer
+fills every pSD and NWell gap under pSD.b and NW.b. The port numbering counts from the left and
+from the bottom.
+
+The instances array4x4_8t and array4x4_6t are built with their flat schematics, in which the
+inner nets of each copy carry its row and column (for example dn_r1_c2). Both are listed in
+signoff/primitives.toml and in signoff/sram8t.toml, where the goal area_ratio_array4x4 prints
+their area ratio beside the lone-cell ratio area_ratio_8t_6t.

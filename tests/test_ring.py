@@ -1,0 +1,129 @@
+import os
+import shutil
+import subprocess
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from nousel.gds import build_layout
+from nousel.layout import CellLayout
+from nousel.tech import RuleError, gds_layer
+from nousel.templates import STRIP, hole_around, isolated_well, isolation_reach, least_hole, ptap_ring
+
+TEMPLATES = [ptap_ring, isolated_well]
+DECK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc"
+
+
+def region(template, layer, **params):
+    cell = CellLayout("ring")
+    cell.place(template, (0, 0), **params)
+    layout = build_layout(cell.design, "ring")
+    top = layout.cell("ring")
+    return db.Region(top.begin_shapes_rec(layout.layer(*gds_layer(layer)))).merged()
+
+
+@pytest.mark.parametrize("template", TEMPLATES)
+def test_hole_just_under_the_pSD_notch_names_pSD_b(template):
+    least = least_hole()
+    assert least == 370
+    with pytest.raises(RuleError) as error:
+        template.draw({"width": least - 5, "height": 1000})
+    assert error.value.rule == "pSD.b"
+    with pytest.raises(RuleError) as error:
+        template.draw({"width": 1000, "height": least - 5})
+    assert error.value.rule == "pSD.b"
+
+
+@pytest.mark.parametrize("template", TEMPLATES)
+def test_narrow_strip_names_cnt_c(template):
+    with pytest.raises(RuleError) as error:
+        template.draw({"strip": STRIP - 5})
+    assert error.value.rule == "Cnt.c"
+
+
+@pytest.mark.parametrize("template", TEMPLATES)
+def test_off_grid_hole_names_grid(template):
+    with pytest.raises(RuleError) as error:
+        template.draw({"width": 1002})
+    assert error.value.rule == "grid"
+
+
+@pytest.mark.parametrize("template", TEMPLATES)
+def test_least_hole_passes(template):
+    assert template.draw({"width": least_hole(), "height": least_hole()}).elements
+
+
+@pytest.mark.parametrize("layer", ["Activ", "Metal1", "pSD"])
+def test_ptap_ring_is_closed(layer):
+    ring = region(ptap_ring, layer, width=1200, height=800)
+    assert ring.count() == 1
+    assert ring[0].holes() == 1
+
+
+def test_isolated_well_layers_by_hand():
+    # hole 1000 x 600 at the origin, strip 300: ptap ring outer edge at -300
+    # n-well inner edge 390 further out (nmosi.c), ntap 240 inside the well (NW.e),
+    # n-well and nBuLay outer edge 1240 from the ptap diffusion (nmosi.b)
+    assert isolation_reach() == (390, 630, 1240)
+    well = region(isolated_well, "NWell", width=1000, height=600)
+    assert well.count() == 1 and well[0].holes() == 1
+    assert well.bbox() == db.Box(-1540, -1540, 2540, 2140)
+    hole = db.Polygon(list(well[0].each_point_hole(0)))
+    assert hole.bbox() == db.Box(-690, -690, 1690, 1290)
+    assert region(isolated_well, "nBuLay", width=1000, height=600).bbox() == well.bbox()
+    activ = region(isolated_well, "Activ", width=1000, height=600)
+    assert sorted(polygon.bbox().width() for polygon in activ.each()) == [1600, 3460]
+
+
+def test_hole_around_clears_each_layer():
+    # Activ grown by 210 sets the sides, Metal1 grown by 180 the bottom, poly grown by 70 the top
+    hole = hole_around({"Activ": (0, -150, 570, 150), "GatPoly": (220, -330, 350, 600),
+                        "Metal1": (30, -300, 540, 450)})
+    assert hole == (-210, -480, 780, 670)
+
+
+def test_hole_around_grows_a_small_extent_to_the_least_hole():
+    x0, y0, x1, y1 = hole_around({"GatPoly": (0, 0, 0, 0)})
+    assert (x1 - x0, y1 - y0) == (least_hole(), least_hole())
+
+
+def test_hole_around_refuses_an_unknown_layer():
+    with pytest.raises(ValueError):
+        hole_around({"nokit": (0, 0, 10, 10)})
+
+
+def _kit_drc(gds, top, workdir):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not installed, so the kit deck cannot judge the rings")
+    report = workdir / f"{top}.lyrdb"
+    subprocess.run(["klayout", "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"report={report}",
+                    "-rd", f"topcell={top}", "-rd", "run_mode=flat", "-rd", "thr=1", "-rd", "no_recommended=false"],
+                   cwd=workdir, check=True, capture_output=True, timeout=600)
+    root = ElementTree.parse(report).getroot()
+    return [item.findtext("category").strip("'") for item in root.iter("item")]
+
+
+def test_rings_of_every_size_over_two_contact_pitches_pass_the_kit_deck(tmp_path):
+    # hole widths from the least to two contact pitches beyond it, in grid steps, heights likewise
+    sizes = list(range(least_hole(), least_hole() + 2 * 340 + 5, 5))
+    cell = CellLayout("rings")
+    x = 0
+    for index, size in enumerate(sizes):
+        cell.place(ptap_ring, (x, 0), width=size, height=sizes[-1 - index])
+        x += size + 2 * STRIP + 400
+    gds = tmp_path / "rings.gds"
+    cell.export(gds)
+    assert _kit_drc(gds, "rings", tmp_path) == []
+
+
+def test_isolated_wells_pass_the_kit_deck(tmp_path):
+    cell = CellLayout("wells")
+    x = 0
+    for width, height in ((least_hole(), least_hole()), (1005, 375), (2210, 1345)):
+        cell.place(isolated_well, (x, 0), width=width, height=height)
+        x += width + 2 * (STRIP + isolation_reach()[2]) + 3300
+    gds = tmp_path / "wells.gds"
+    cell.export(gds)
+    assert _kit_drc(gds, "wells", tmp_path) == []
