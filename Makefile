@@ -34,7 +34,8 @@ $(BUILD_STAMP): $(VENV_STAMP) $(SOURCES)
 compare: $(VENV_STAMP)
 	-$(VENV_PYTHON) -m nousel.compare $(BUILD)/signoff/sram8t
 
-test: $(VENV_STAMP)
+test: $(BUILD_STAMP)
+	$(VENV_PYTHON) -m nousel.rules $(BUILD)/gds/*.gds
 	$(VENV_PYTHON) -m pytest -q
 
 # run every configuration whole before failing, so each verdict is printed

@@ -272,4 +272,27 @@ missing part.
        retention rows were not run for it), but the sizes stay those of the sizing study until the study takes
        the pulsed write from extracted candidates.
      - Pending nousel:unmet:write_pulse and nousel:study:extracted_pulse.
-
+   * - N13
+     - Magic joins every ptap of an array through the substrate, so LVS of a 4 x 4 array
+       passes with the vss rails of its rows left apart in metal. A missing vss strap would
+       be seen only as a substrate resistance on silicon.
+     - serious
+     - The array placer joins each supply with a Metal1 strap at one side, and a unit test
+       checks that every port is one piece of metal.
+     - tests/test_array.py (every port is one piece of metal, which fails with the strap
+       left out); drc and lvs of array4x4_8t and array4x4_6t in both configurations.
+   * - N14
+     - Cells placed side by side leave the pSD pieces of their ptaps 150 nm apart, under
+       pSD.b (310 nm), although each cell is clean alone.
+     - minor
+     - The array placer fills every pSD and NWell gap under its space rule.
+     - drc of array4x4_8t and array4x4_6t in ``signoff run signoff/primitives.toml``.
+   * - N15
+     - The kit's LU.b check sizes the ties in 0.5 um octagon steps and asks only that each
+       N+ diffusion touch the sized tie. An N+ strip that starts within 20 um of its tie and
+       runs beyond it passes, and the octagon reaches up to 21.6 um off the axes.
+     - minor
+     - The own latchup rule measures the farthest point of every N+ shape exactly. The
+       comparison with the kit deck leaves out the cases where the two differ by design.
+     - tests/test_rules.py (cases at 20.005 um and 19.995 um, axis-aligned and diagonal, and
+       the comparison with the kit deck on the same layouts).

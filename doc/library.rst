@@ -111,3 +111,24 @@ The instances array4x4_8t and array4x4_6t are built with their flat schematics, 
 inner nets of each copy carry its row and column (for example dn_r1_c2). Both are listed in
 signoff/primitives.toml and in signoff/sram8t.toml, where the goal area_ratio_array4x4 prints
 their area ratio beside the lone-cell ratio area_ratio_8t_6t.
+
+Rule scripts
+------------
+
+Three checks that the kit's deck makes differently or not at all are the project's own
+(nousel.rules, described in Layout rule scripts). ``make test`` runs them on every layout in
+build/gds before the unit tests, and any violation fails it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - rule
+     - passes when
+   * - latchup
+     - every point of N+ Activ outside NWell lies within 20 um of a pSD tie (LU.b)
+   * - wide_spacing
+     - the space beside a wide line meets M1.e, M1.f, Mn.e, Mn.f and TM2.bR
+   * - guard_ring
+     - every NMOS on nBuLay lies inside a closed n-well ring on the nBuLay, with a closed
+       ntap ring in it

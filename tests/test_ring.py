@@ -99,7 +99,7 @@ def _kit_drc(gds, top, workdir):
         pytest.fail("klayout is not installed, so the kit deck cannot judge the rings")
     report = workdir / f"{top}.lyrdb"
     subprocess.run(["klayout", "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"report={report}",
-                    "-rd", f"topcell={top}", "-rd", "run_mode=flat", "-rd", "thr=1", "-rd", "no_recommended=false"],
+                    "-rd", f"topcell={top}", "-rd", "run_mode=flat", "-rd", "threads=1", "-rd", "no_recommended=false"],
                    cwd=workdir, check=True, capture_output=True, timeout=600)
     root = ElementTree.parse(report).getroot()
     return [item.findtext("category").strip("'") for item in root.iter("item")]

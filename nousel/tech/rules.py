@@ -80,6 +80,10 @@ RULES = _rules(
     ("Vn.b", 220, "5.20 Via(n=2-4)", "min. Via(n) space"),
     ("Vn.c", 5, "5.20 Via(n=2-4)", "min. Metal(n) enclosure of Via(n)"),
     ("Vn.c1", 50, "5.20 Via(n=2-4)", "min. Metal(n) endcap enclosure of Via(n)"),
+    # numbered as in Rev. 0.3 of the layout rules
+    ("nmosi.b", 1240, "6.5 nmosi and nmosiHV", "min. nBuLay enclosure of isolated p-well Activ"),
+    ("nmosi.c", 390, "6.5 nmosi and nmosiHV", "min. NWell space to isolated p-well Activ"),
+    ("nmosi.d", 620, "6.5 nmosi and nmosiHV", "min. NWell and nBuLay width of the unbroken ring"),
     ("TM2.bR", 5000, "5.25 TopMetal2", "min. TopMetal2 space beside a line wider than 5 um over a parallel run above 50 um"),
     ("LU.b", 20_000, "7.2 Latch-up Guidelines", "max. space from N+Activ in PWell to a pSD-PWell tie"),
 )

@@ -3,10 +3,6 @@ from nousel.templates.base import Drawing, make_template
 
 STRIP = rule("Cnt.a") + 2 * rule("Cnt.c")
 
-# the ptap ring of an isolated well keeps nmosi.c from the n-well and nmosi.b inside the nBuLay
-NMOSI_NWELL_SPACE = 390
-NMOSI_NBULAY_ENCLOSURE = 1240
-
 
 def least_hole():
     """Smallest hole of a ptap ring, set by the pSD notch inside the ring."""
@@ -113,11 +109,13 @@ def draw_ptap_ring(params):
     return drawing
 
 
-def isolation_reach(strip=STRIP):
+def isolation_reach():
     """Distances outward from the ptap ring's outer diffusion edge: n-well inner edge, ntap, outer edge."""
-    inner = NMOSI_NWELL_SPACE
+    inner = rule("nmosi.c")
     tap = inner + rule("NW.e")
-    outer = max(tap + STRIP + rule("NW.e"), NMOSI_NBULAY_ENCLOSURE)
+    outer = max(tap + STRIP + rule("NW.e"), rule("nmosi.b"))
+    if outer - inner < rule("nmosi.d"):
+        raise RuleError("nmosi.d", f"n-well ring of {outer - inner} nm is narrower than {rule('nmosi.d')} nm")
     return inner, tap, outer
 
 
@@ -127,7 +125,7 @@ def draw_isolated_well(params):
     ring = draw_tap_ring(drawing, 0, 0, width, height, strip, params["body"], "ptap")
 
     # n-well ring with its ntap ring, nBuLay under the whole well
-    inner, tap, outer = isolation_reach(strip)
+    inner, tap, outer = isolation_reach()
     x0, y0, x1, y1 = ring
     well_hole = (x0 - inner, y0 - inner, x1 + inner, y1 + inner)
     well = (x0 - outer, y0 - outer, x1 + outer, y1 + outer)

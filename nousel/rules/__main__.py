@@ -1,0 +1,5 @@
+import sys
+
+from nousel.rules.command import main
+
+sys.exit(main())

@@ -10,13 +10,14 @@ Nousel is a Python library of layout primitives for the IHP SG13G2 process, buil
 |---|---|---|
 | bitcell8t | build/gds/bitcell8t.gds | build/netlist/bitcell8t.spice |
 | bitcell6t | build/gds/bitcell6t.gds | build/netlist/bitcell6t.spice |
-| prim_nmos, prim_pmos, prim_ptap, prim_ntap | build/gds/CELL.gds | build/netlist/CELL.spice |
+| prim_nmos, prim_pmos, prim_ptap, prim_ntap, prim_ptap_ring, prim_iso_nmos | build/gds/CELL.gds | build/netlist/CELL.spice |
+| array4x4_8t, array4x4_6t | build/gds/CELL.gds | build/netlist/CELL.spice |
 
 | command | does |
 |---|---|
 | `make` | creates the environment and builds every cell into build/ |
 | `make compare` | prints the 6T against 8T comparison at every corner from the last sign-off run in build/signoff/sram8t, and is also run by `make`, which carries on when that run lacks a row |
-| `make test` | runs the unit tests with `.venv/bin/python -m pytest -q` |
+| `make test` | builds, runs the project's own rule scripts (`python -m nousel.rules`: latch-up tie distance, wide-line spacing, guard rings of isolated NMOS) on every layout in build/gds, then runs the unit tests with `.venv/bin/python -m pytest -q` |
 | `make signoff` | builds, then runs `signoff run` on both sign-off configurations |
 | `make sizing` | reruns the sizing study of both bitcells (3.3 minutes on 8 cores in the run that doc/sizing.rst names, outside CI) and rewrites doc/sizing.rst, its plots and doc/sizing/choice.toml |
 | `make mc` | builds, extracts both bitcells with `signoff extract` and runs the 500-sample Monte Carlo of their hold SNM, dummy-read SNM and write margin at the five corners (10.0 minutes on 8 cores in the run that doc/mc.rst names, outside CI), then rewrites doc/mc.rst, its plots and its CSV files |
@@ -30,8 +31,8 @@ The Makefile exports `PDK_ROOT` (default /opt/pdk) and sets `PDK=ihp-sg13g2` for
 
 | configuration | covers |
 |---|---|
-| signoff/primitives.toml | one stand-alone instance of each laygo2 template (prim_nmos, prim_pmos, prim_ptap, prim_ntap) through DRC and LVS |
-| signoff/sram8t.toml | bitcell8t and bitcell6t against the locked specification in signoff/sram8t.limits.toml, with the cell benches of benches/ and the project row retention |
+| signoff/primitives.toml | one stand-alone instance of each laygo2 template (prim_nmos, prim_pmos, prim_ptap, prim_ntap, prim_ptap_ring, prim_iso_nmos) and the mirrored 4 x 4 arrays of both bitcells through DRC and LVS |
+| signoff/sram8t.toml | bitcell8t and bitcell6t against the locked specification in signoff/sram8t.limits.toml, with the cell benches of benches/ and the project row retention; the 4 x 4 arrays with the goal area_ratio_array4x4 (no bound), printed beside the locked area_ratio_8t_6t; the planted fault tap_spacing_cut |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is an open item, and open items remain on signoff/pending, a row each with its reason. Each run leaves its report and the logs of every tool in build/signoff/NAME/.
 
@@ -74,11 +75,11 @@ The project imports laygo2, klayout (the PyPI module `klayout.db`), numpy, scipy
 
 | path | contents |
 |---|---|
-| nousel/ | the library: technology (layers, rules, grids), laygo2 templates, GDS export, netlist rendering, the post scripts of the benches (SNM, N-curve, write trip, read window, Vmin), the sizing study, the Monte Carlo, the 6T against 8T comparison and the build entry point |
+| nousel/ | the library: technology (layers, rules, grids), laygo2 templates (MOS rows, taps, guard rings, the isolated well, the array placer), the own rule scripts (nousel/rules), GDS export, netlist rendering, the post scripts of the benches (SNM, N-curve, write trip, read window, Vmin), the sizing study, the Monte Carlo, the 6T against 8T comparison and the build entry point |
 | cells/ | one generator for each cell, each with the size table (sizes.toml) that both its layout and its schematic are made from |
 | benches/ | ngspice testbenches and their .spiceinit |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| tests/ | unit tests and their cases |
-| doc/ | design documents (stick diagrams, sizing, design review) |
+| tests/ | unit tests and their cases, and the planted faults in tests/faults |
+| doc/ | design documents (layout library, stick diagrams, sizing, Monte Carlo, design review) |
 | build/ | everything that is built, never committed |
 | .ci/run | CI entry point |
