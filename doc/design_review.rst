@@ -92,8 +92,10 @@ missing part.
        configuration, where the half-taps meet the MOS rows.
      - [[fault]] tap_spacing_cut in signoff/sram8t.toml: the patch tests/faults/tap_spacing_cut.patch
        draws the tap strip 500 nm taller with its enclosures kept, and the drc of
-       ``signoff run signoff/sram8t.toml`` turns from pass to fail. The kit's deck finds Act.b
-       in both bitcells on the patched copy.
+       ``signoff run signoff/sram8t.toml`` turns from pass to fail (.ci/run of commit c0abb66,
+       which names Gat.c in array4x4_6t first). The kit's deck, run by hand on both bitcells
+       of a patched scratch copy, finds Act.b in each, beside Gat.c, pSD.d and pSD.j where the
+       taller strip reaches the gates.
    * - R9
      - The fourfold pull-up fault survives (write margin about 258 mV with it) and its
        pending row blocks a release.
@@ -296,3 +298,12 @@ missing part.
        comparison with the kit deck leaves out the cases where the two differ by design.
      - tests/test_rules.py (cases at 20.005 um and 19.995 um, axis-aligned and diagonal, and
        the comparison with the kit deck on the same layouts).
+   * - N16
+     - A lone isolated NMOS with no other substrate tie passes LVS even when its body is
+       merged into the substrate, because the substrate then is the body net.
+     - minor
+     - prim_iso_nmos carries a ptap ring on vss outside the isolated well, so a merged body
+       shorts vb to vss.
+     - lvs of prim_iso_nmos in ``signoff run signoff/primitives.toml``. A copy of the layout
+       with its nBuLay removed, run by hand with ``signoff run signoff/primitives.toml --only
+       lvs``, fails with "the ports vb and vss are shorted".

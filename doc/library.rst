@@ -30,7 +30,8 @@ Templates
    * - isolated_well
      - an isolated p-well for NMOS: a ptap ring (the body net) inside an n-well ring with an
        ntap ring (the isolation net), nBuLay under the whole well
-     - prim_iso_nmos (one NMOS of 0.30/0.13, its bulk on the port vb, the well on viso)
+     - prim_iso_nmos (one NMOS of 0.30/0.13, its bulk on the port vb, the well on viso,
+       inside a substrate ring on vss)
    * - poly_contact, via1, via2
      - a gate contact and the Via1 and Via2 stacks
      - inside every other instance
@@ -67,9 +68,12 @@ The isolated well is built outward from the outer edge of its ptap ring.
      - nmosi.b, nBuLay enclosure of isolated p-well Activ
 
 The n-well ring is therefore 850 nm wide, over the 620 nm of nmosi.d, and lies wholly on the
-nBuLay. The ptap ring with a 1 um hole thus takes a square of 4.08 um on a side. Magic extracts
-the body of prim_iso_nmos as its own net, apart from the substrate, so the NMOS bulk matches
-the port vb in LVS.
+nBuLay. The ptap ring with a 1 um hole thus takes a square of 4.08 um on a side.
+
+prim_iso_nmos also carries a ptap ring on vss in the substrate, NBL.f (500 nm) clear of the
+nBuLay. Magic extracts the body as its own net, apart from the substrate, so the NMOS bulk
+matches the port vb in LVS, and a body merged into the substrate would short vb to vss there.
+With the nBuLay removed from a copy of the layout, signoff's lvs reports exactly that short.
 
 Arrays
 ------
@@ -103,7 +107,8 @@ The routes are laid on routing grids whose tracks are the cell's own port tracks
 the pitch and mirrored (``track_grid`` and ``mirrored_tracks`` in nousel/tech). The straps sit
 M1.b outside the nearest other Metal1, with the least width M1.a. Every port is therefore one
 piece of metal, since the kit's LVS would also join the vss rails through the substrate and
-hide a missing strap. Abutted cells leave the ptap pSD pieces 150 nm apart, so the placer
+hide a missing strap. Every port stays on the layer of its cell track, so no via is needed.
+Abutted cells leave the ptap pSD pieces 150 nm apart, so the placer
 fills every pSD and NWell gap under pSD.b and NW.b. The port numbering counts from the left and
 from the bottom.
 

@@ -105,3 +105,10 @@ the PMOS row taller than its contact pads. In the run ``signoff run signoff/sram
 2026-12-23 at commit 75d907e, bitcell8t measured 12.151 um2 and bitcell6t 8.544 um2, an
 area_ratio_8t_6t of 1.422. The pitch areas are 9.011 um2 and 7.022 um2 (ratio 1.283), from the
 generators in the sizing run sizing-2026-12-23-34f3b25.
+
+In an array the tap halves and the well overhang are shared, so the ratio of two mirrored
+4 x 4 arrays is close to the pitch ratio. The .ci/run of commit c0abb66 gave 154.26 um2 for
+array4x4_8t and 121.09 um2 for array4x4_6t, an area_ratio_array4x4 of 1.274, beside the
+lone-cell area_ratio_8t_6t of 1.422. Both arrays carry the same supply straps at their sides
+(Layout library, Arrays), which add about 7 % to the 8T array and 8 % to the 6T array over
+sixteen pitch areas.

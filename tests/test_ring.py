@@ -7,8 +7,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from cells.primitives import layout as primitives
 from nousel.gds import build_layout
 from nousel.layout import CellLayout
+from nousel.rules import check
 from nousel.tech import RuleError, gds_layer
 from nousel.templates import STRIP, hole_around, isolated_well, isolation_reach, least_hole, ptap_ring
 
@@ -127,3 +129,32 @@ def test_isolated_wells_pass_the_kit_deck(tmp_path):
     gds = tmp_path / "wells.gds"
     cell.export(gds)
     assert _kit_drc(gds, "wells", tmp_path) == []
+
+
+def _cut(path, layer, box):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    index = layout.layer(*gds_layer(layer))
+    region = db.Region(top.begin_shapes_rec(index)) - db.Region(box)
+    for cell in layout.each_cell():
+        cell.shapes(index).clear()
+    top.shapes(index).insert(region)
+    layout.write(str(path))
+
+
+@pytest.mark.parametrize("layer", ["NWell", "Activ"])
+def test_guard_ring_rule_fails_the_isolated_nmos_with_a_gap_in_its_ring(tmp_path, layer):
+    path = tmp_path / "prim_iso_nmos.gds"
+    primitives.build("prim_iso_nmos", path)
+    assert check("guard_ring", path).passed
+
+    # a 400 nm gap across the left side of the n-well ring and of the ntap ring inside it,
+    # clear of the substrate ring further out
+    _, tap, outer = isolation_reach()
+    layout = db.Layout()
+    layout.read(str(path))
+    nbulay = layout.top_cell().bbox_per_layer(layout.layer(*gds_layer("nBuLay")))
+    middle = (nbulay.bottom + nbulay.top) // 2
+    _cut(path, layer, db.Box(nbulay.left, middle - 200, nbulay.left + outer - tap + STRIP, middle + 200))
+    assert not check("guard_ring", path).passed

@@ -85,17 +85,21 @@ def _ringed(cell, table, kind):
     # ring around the drawn extent
     left, bottom, right, top = hole_around(cell.extents(["Activ", "GatPoly", "Metal1", "Cont"]))
     width, height = right - left, top - bottom
+    cell.port(device.b, "Metal1", left - STRIP, bottom - STRIP, right + STRIP, bottom)
     if kind == "ptap_ring":
         cell.place(ptap_ring, (left, bottom), width=width, height=height, net=device.b)
-    else:
-        isolation = next(port for port in table.ports if port not in (device.d, device.g, device.s, device.b))
-        cell.place(isolated_well, (left, bottom), width=width, height=height, body=device.b,
-                   isolation=isolation)
-    cell.port(device.b, "Metal1", left - STRIP, bottom - STRIP, right + STRIP, bottom)
-    if kind == "isolated":
-        _, tap, _ = isolation_reach()
-        low = bottom - STRIP - tap
-        cell.port(isolation, "Metal1", left - STRIP - tap - STRIP, low - STRIP, right + STRIP + tap + STRIP, low)
+        return
+
+    # isolated well, then a substrate ring NBL.f clear of its nBuLay, so that a body merged
+    # into the substrate would short vb to vss in LVS
+    cell.place(isolated_well, (left, bottom), width=width, height=height, body=device.b, isolation="viso")
+    _, tap, outer = isolation_reach()
+    low = bottom - STRIP - tap
+    cell.port("viso", "Metal1", left - STRIP - tap - STRIP, low - STRIP, right + STRIP + tap + STRIP, low)
+    reach = STRIP + outer + rule("NBL.f")
+    ring = (left - reach, bottom - reach, right + reach, top + reach)
+    cell.place(ptap_ring, ring[:2], width=ring[2] - ring[0], height=ring[3] - ring[1], net="vss")
+    cell.port("vss", "Metal1", ring[0] - STRIP, ring[1] - STRIP, ring[2] + STRIP, ring[1])
 
 
 def _tap(cell, table, kind):
