@@ -307,3 +307,12 @@ missing part.
      - lvs of prim_iso_nmos in ``signoff run signoff/primitives.toml``. A copy of the layout
        with its nBuLay removed, run by hand with ``signoff run signoff/primitives.toml --only
        lvs``, fails with "the ports vb and vss are shorted".
+   * - N17
+     - A ptap ring with a hole of 370 by 370 nm passes the kit's main DRC deck, but its Activ
+       encloses 0.137 um2 and its pSD 0.096 um2, under Act.e (0.15 um2) and pSD.l (0.25 um2),
+       which only the maximal deck checks.
+     - minor
+     - The ring templates refuse a hole under either enclosed area, naming the rule, and
+       ``hole_around`` grows the shorter side until both hold.
+     - tests/test_ring.py (holes just under each area, and rings along the edge of the legal
+       sizes through both kit decks).

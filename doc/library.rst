@@ -43,10 +43,13 @@ A ring is placed by the lower left corner of its hole, the area left free for wh
 encloses. ``hole_around`` gives the hole that clears a set of drawn extents by Act.b and pSD.d
 (Activ), Gat.d (GatPoly), M1.b (Metal1) and Cnt.b (Cont). The ring strip is the contact pad,
 Cnt.a plus twice Cnt.c (300 nm), and its Metal1 covers the whole strip. Contacts run at the
-tightest pitch along the top and bottom strips and between them on the sides. The smallest
-hole is 370 nm, because the pSD ring must leave a notch of pSD.b (310 nm) after its pSD.c1
-enclosure on both sides. Every hole from 370 nm to two contact pitches beyond it, in 5 nm
-steps, passes the kit's DRC deck in tests/test_ring.py.
+tightest pitch along the top and bottom strips and between them on the sides. Each side of
+the hole is at least 370 nm, because the pSD ring must leave a notch of pSD.b (310 nm) after
+its pSD.c1 enclosure on both sides. The pSD ring must also enclose 0.25 um2 (pSD.l), so a
+square hole is at least 560 nm, and ``hole_around`` grows the shorter side until it does.
+tests/test_ring.py draws every width from 370 nm to two contact pitches beyond 560 nm, in
+5 nm steps, each with its lowest legal height and also turned on its side, and the kit's main
+and maximal DRC decks find nothing in them.
 
 The isolated well is built outward from the outer edge of its ptap ring.
 
@@ -68,7 +71,7 @@ The isolated well is built outward from the outer edge of its ptap ring.
      - nmosi.b, nBuLay enclosure of isolated p-well Activ
 
 The n-well ring is therefore 850 nm wide, over the 620 nm of nmosi.d, and lies wholly on the
-nBuLay. The ptap ring with a 1 um hole thus takes a square of 4.08 um on a side.
+nBuLay. The isolated well of a 1 um hole thus takes a square of 4.08 um on a side.
 
 prim_iso_nmos also carries a ptap ring on vss in the substrate, NBL.f (500 nm) clear of the
 nBuLay. Magic extracts the body as its own net, apart from the substrate, so the NMOS bulk

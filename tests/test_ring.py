@@ -13,9 +13,13 @@ from nousel.layout import CellLayout
 from nousel.rules import check
 from nousel.tech import RuleError, gds_layer
 from nousel.templates import STRIP, hole_around, isolated_well, isolation_reach, least_hole, ptap_ring
+from nousel.templates.ring import enclosed_areas
 
 TEMPLATES = [ptap_ring, isolated_well]
-DECK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc"
+DRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/drc"
+
+# the main deck, and the maximal one that also holds the nmosi rules of the isolated well
+DECKS = [DRC / "ihp-sg13g2.drc", DRC / "rule_decks/sg13g2_maximal.drc"]
 
 
 def region(template, layer, **params):
@@ -53,8 +57,28 @@ def test_off_grid_hole_names_grid(template):
 
 
 @pytest.mark.parametrize("template", TEMPLATES)
-def test_least_hole_passes(template):
-    assert template.draw({"width": least_hole(), "height": least_hole()}).elements
+def test_small_enclosed_areas_name_act_e_and_psd_l(template):
+    # 370 x 400 encloses 148000 nm2 of Activ, 560 x 555 encloses 500 x 495 nm2 of pSD
+    with pytest.raises(RuleError) as error:
+        template.draw({"width": 370, "height": 400})
+    assert error.value.rule == "Act.e"
+    with pytest.raises(RuleError) as error:
+        template.draw({"width": 560, "height": 555})
+    assert error.value.rule == "pSD.l"
+
+
+@pytest.mark.parametrize("template", TEMPLATES)
+def test_least_holes_pass(template):
+    assert template.draw({"width": 560, "height": 560}).elements
+    assert template.draw({"width": least_hole(), "height": 1310}).elements
+
+
+def least_height(width):
+    """Lowest legal hole height for a width, on the drawing grid."""
+    height = least_hole()
+    while min(area - limit for area, limit in zip(enclosed_areas(width, height), (150_000, 250_000))) < 0:
+        height += 5
+    return height
 
 
 @pytest.mark.parametrize("layer", ["Activ", "Metal1", "pSD"])
@@ -87,8 +111,13 @@ def test_hole_around_clears_each_layer():
 
 
 def test_hole_around_grows_a_small_extent_to_the_least_hole():
-    x0, y0, x1, y1 = hole_around({"GatPoly": (0, 0, 0, 0)})
-    assert (x1 - x0, y1 - y0) == (least_hole(), least_hole())
+    # a point grows to 370 on each side by Gat.d and pSD.b, then both sides to 560 by pSD.l
+    assert hole_around({"GatPoly": (0, 0, 0, 0)}) == (-165, -165, 395, 395)
+    # a line 1 um long: 1140 by 370 already encloses 1080 x 310 nm2 of pSD
+    assert hole_around({"GatPoly": (0, 0, 1000, 0)}) == (-70, -70, 1070, 300)
+    # a line 0.66 um long grows its short side only, to 800 by 400, which encloses 740 x 340 nm2
+    # of pSD where 390 would enclose 740 x 330
+    assert hole_around({"GatPoly": (0, 0, 660, 0)}) == (-70, -85, 730, 315)
 
 
 def test_hole_around_refuses_an_unknown_layer():
@@ -99,22 +128,29 @@ def test_hole_around_refuses_an_unknown_layer():
 def _kit_drc(gds, top, workdir):
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not installed, so the kit deck cannot judge the rings")
-    report = workdir / f"{top}.lyrdb"
-    subprocess.run(["klayout", "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"report={report}",
-                    "-rd", f"topcell={top}", "-rd", "run_mode=flat", "-rd", "threads=1", "-rd", "no_recommended=false"],
-                   cwd=workdir, check=True, capture_output=True, timeout=600)
-    root = ElementTree.parse(report).getroot()
-    return [item.findtext("category").strip("'") for item in root.iter("item")]
+    found = []
+    for deck in DECKS:
+        report = workdir / f"{top}_{deck.stem}.lyrdb"
+        subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={report}",
+                        "-rd", f"topcell={top}", "-rd", "run_mode=flat", "-rd", "threads=1",
+                        "-rd", "no_recommended=false"],
+                       cwd=workdir, check=True, capture_output=True, timeout=600)
+        root = ElementTree.parse(report).getroot()
+        found += [item.findtext("category").strip("'") for item in root.iter("item")]
+    return found
 
 
-def test_rings_of_every_size_over_two_contact_pitches_pass_the_kit_deck(tmp_path):
-    # hole widths from the least to two contact pitches beyond it, in grid steps, heights likewise
-    sizes = list(range(least_hole(), least_hole() + 2 * 340 + 5, 5))
+def test_rings_along_the_edge_of_the_legal_sizes_pass_the_kit_deck(tmp_path):
+    # every width from the least to two contact pitches beyond 560, each with its lowest legal
+    # height, then the same turned on its side
+    widths = list(range(least_hole(), 560 + 2 * 340 + 5, 5))
+    sizes = [(width, least_height(width)) for width in widths]
+    sizes += [(height, width) for width, height in sizes]
     cell = CellLayout("rings")
     x = 0
-    for index, size in enumerate(sizes):
-        cell.place(ptap_ring, (x, 0), width=size, height=sizes[-1 - index])
-        x += size + 2 * STRIP + 400
+    for width, height in sizes:
+        cell.place(ptap_ring, (x, 0), width=width, height=height)
+        x += width + 2 * STRIP + 400
     gds = tmp_path / "rings.gds"
     cell.export(gds)
     assert _kit_drc(gds, "rings", tmp_path) == []
@@ -123,7 +159,7 @@ def test_rings_of_every_size_over_two_contact_pitches_pass_the_kit_deck(tmp_path
 def test_isolated_wells_pass_the_kit_deck(tmp_path):
     cell = CellLayout("wells")
     x = 0
-    for width, height in ((least_hole(), least_hole()), (1005, 375), (2210, 1345)):
+    for width, height in ((560, 560), (1310, least_hole()), (2210, 1345)):
         cell.place(isolated_well, (x, 0), width=width, height=height)
         x += width + 2 * (STRIP + isolation_reach()[2]) + 3300
     gds = tmp_path / "wells.gds"

@@ -5,8 +5,14 @@ STRIP = rule("Cnt.a") + 2 * rule("Cnt.c")
 
 
 def least_hole():
-    """Smallest hole of a ptap ring, set by the pSD notch inside the ring."""
+    """Smallest side of a ptap ring's hole, set by the pSD notch inside the ring."""
     return max(rule("Act.b"), rule("pSD.b") + 2 * rule("pSD.c1"))
+
+
+def enclosed_areas(width, height):
+    """Areas enclosed by the ring's Activ and by its pSD, in nm2."""
+    inset = 2 * rule("pSD.c1")
+    return width * height, (width - inset) * (height - inset)
 
 
 def hole_around(extents):
@@ -36,6 +42,13 @@ def hole_around(extents):
         x1 = x0 + least
     if y1 - y0 < least:
         y1 = y0 + least
+
+    # the shorter side grows a grid step at each end until the pSD hole is large enough
+    while min(area - rule(name) for area, name in zip(enclosed_areas(x1 - x0, y1 - y0), ("Act.e", "pSD.l"))) < 0:
+        if x1 - x0 <= y1 - y0:
+            x0, x1 = x0 - grid, x1 + grid
+        else:
+            y0, y1 = y0 - grid, y1 + grid
     return x0, y0, x1, y1
 
 
@@ -63,6 +76,10 @@ def _check(params):
         if value < least:
             raise RuleError("pSD.b", f"ring hole {what} of {value} nm is below {least} nm, which leaves "
                             f"a pSD notch under the {rule('pSD.b')} nm of pSD.b")
+    for area, name, layer in zip(enclosed_areas(width, height), ("Act.e", "pSD.l"), ("Activ", "pSD")):
+        if area < rule(name):
+            raise RuleError(name, f"ring hole of {width} by {height} nm leaves {area} nm2 enclosed by its "
+                            f"{layer}, below the {rule(name)} nm2 of {name}")
     return width, height, strip
 
 
