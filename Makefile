@@ -13,7 +13,7 @@ BUILD_STAMP = $(BUILD)/.built
 
 SIGNOFF_CONFIGS = signoff/primitives.toml signoff/sram8t.toml
 
-.PHONY: all venv build compare test signoff sizing mc clean
+.PHONY: all venv build compare test signoff sizing mc fault-report fault-draw clean
 
 all: build compare
 
@@ -55,6 +55,26 @@ sizing: $(VENV_STAMP)
 mc: $(BUILD_STAMP)
 	signoff extract signoff/sram8t.toml bitcell8t bitcell6t
 	$(VENV_PYTHON) -m nousel.mc --out $(BUILD)/mc --doc doc --samples 500
+
+# the fault report, from the last sign-off run of signoff/sram8t.toml and the draw named by
+# DRAW=build/fault-draw/seed-N if given; it rewrites doc/faults.rst
+fault-report: $(VENV_STAMP)
+	$(VENV_PYTHON) -m nousel.faults.report --config signoff/sram8t.toml --run $(BUILD)/signoff/sram8t --doc doc/faults.rst \
+		$(if $(DRAW),--draw $(DRAW))
+
+# a seeded random draw of layout faults in bitcell8t and array4x4_8t, outside CI; its table is a score,
+# never a gate, and it exits non-zero only when signoff did not judge every fault
+ifneq ($(filter fault-draw,$(MAKECMDGOALS)),)
+ifeq ($(strip $(SEED)),)
+$(error make fault-draw needs SEED=N and COUNT=K, for example make fault-draw SEED=1 COUNT=24)
+endif
+ifeq ($(strip $(COUNT)),)
+$(error make fault-draw needs SEED=N and COUNT=K, for example make fault-draw SEED=1 COUNT=24)
+endif
+endif
+
+fault-draw: $(BUILD_STAMP)
+	$(VENV_PYTHON) -m nousel.faults.draw run --seed $(SEED) --count $(COUNT)
 
 clean:
 	rm -rf $(BUILD)

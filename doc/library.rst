@@ -36,6 +36,18 @@ Templates
      - a gate contact and the Via1 and Via2 stacks
      - inside every other instance
 
+MOS rows
+--------
+
+A row is one diffusion with a contact between every two gates. The contact pad is Cnt.a plus
+twice Cnt.c (300 nm) tall, and a gate wider than the pad keeps its full width out to the pad
+edges (Act.c). The space from a contact to a gate is Cnt.f (110 nm) for a gate at least as wide
+as the pad. A narrower gate takes Gat.d plus Cnt.c (140 nm), so that its poly end clears the pad,
+and it takes the same 140 nm beside a wider neighbour whose diffusion reaches past both, because
+the poly end then faces that neighbour's diffusion (``least_spaces``). A row asked for a smaller
+space raises an error naming Cnt.f or Gat.d. The bitcells give each inverter gate the larger
+space of its PMOS and its NMOS, so that both rows line up.
+
 Rings
 -----
 

@@ -184,6 +184,9 @@ def configuration():
 
 BENCHES_LISTED, ROWS = configuration()
 
+# figures that the fault report reads beside those of the rows
+REPORTED = {"swing": {"swing_mv"}}
+
 
 @pytest.mark.parametrize("listed", BENCHES_LISTED, ids=[listed["name"] for listed in BENCHES_LISTED])
 def test_each_deck_runs_alone(listed, tmp_path, extracted):
@@ -195,7 +198,8 @@ def test_each_deck_runs_alone(listed, tmp_path, extracted):
     folder = tmp_path / listed["name"]
     figures = run(render_deck(deck, TT, None, models()), extracted[cell], folder)
     if "post" in listed:
-        environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=f"{TT.vdd:g}")
+        environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=f"{TT.vdd:g}",
+                           SIGNOFF_TEMP=f"{TT.temp:g}")
         post = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", listed["post"]], cwd=ROOT, env=environment,
                               capture_output=True, text=True)
         assert post.returncode == 0, post.stderr
@@ -204,6 +208,7 @@ def test_each_deck_runs_alone(listed, tmp_path, extracted):
             figures[match[1]] = float(match[2])
 
     wanted = {row["figure"].split(".", 1)[1] for row in ROWS if row["figure"].split(".", 1)[0] == listed["name"]}
+    wanted |= REPORTED.get(listed["name"], set())
     assert wanted, listed["name"]
     assert wanted <= set(figures), (wanted, figures)
 

@@ -1,7 +1,12 @@
+import klayout.db as db
 import pytest
 
+from cells.bitcell8t import layout as bitcell8t
+from nousel.netlist import cell_sizes, resized
 from nousel.tech import RuleError
-from nousel.templates import geometry_of, nmos_row, ntap, pmos_row, ptap
+from nousel.tech.rules import rule
+from nousel.templates import mos
+from nousel.templates import contact_gate_space, geometry_of, least_spaces, nmos_row, ntap, pmos_row, ptap
 
 
 def shapes(template, **params):
@@ -89,6 +94,54 @@ def test_narrow_gate_pad_clears_poly_by_gat_d():
     pads = [rect.xy for rect in drawing.elements.values()
             if rect.layer[0] == "Activ" and rect.xy[1][1] - rect.xy[0][1] == 300]
     assert min(abs(poly[0][0] - pad[1][0]) for pad in pads) == 70
+
+
+def gat_d_overlap(drawing):
+    """Area of Activ within Gat.d of a poly end, sideways, in nm2; a poly end only touches its own gate."""
+    poly, diffusion = db.Region(), db.Region()
+    for rect in drawing.elements.values():
+        (x0, y0), (x1, y1) = rect.xy.tolist()
+        if rect.layer[0] in ("GatPoly", "Activ"):
+            (poly if rect.layer[0] == "GatPoly" else diffusion).insert(db.Box(x0, y0, x1, y1))
+    ends = poly - diffusion
+    return (ends.sized(rule("Gat.d") - 1, 0, 2) & diffusion).area()
+
+
+@pytest.mark.parametrize("widths, least", [([400, 150], [110, 140]), ([150, 400], [140, 110]),
+                                           ([400, 600], [140, 110]), ([600, 400], [110, 140]),
+                                           ([400, 400], [110, 110]), ([300, 400], [140, 110]),
+                                           ([150, 150], [140, 140])])
+def test_narrow_gate_beside_a_wider_one_keeps_gat_d(widths, least):
+    assert least_spaces(widths) == least
+    assert gat_d_overlap(pmos_row.draw({"w": widths})) == 0
+
+
+def test_gat_d_measure_sees_the_old_spacing(monkeypatch):
+    # the row as drawn before least_spaces, with 110 nm for both the 0.40 and the 0.60 um gate:
+    # the poly ends of the 0.40 um gate face the wide diffusion 40 nm away, over 100 nm above and below
+    monkeypatch.setattr(mos, "least_spaces", lambda widths: [contact_gate_space(width) for width in widths])
+    assert gat_d_overlap(pmos_row.draw({"w": [400, 600]})) == 2 * (69 - 40) * 100
+
+
+def test_space_just_under_gat_d_beside_a_wider_gate_is_named():
+    # a 0.40 um gate beside a 0.60 um one: its poly end faces the wide diffusion 110 - 70 = 40 nm away
+    with pytest.raises(RuleError) as error:
+        geometry_of({"w": [400, 600], "spaces": [135, 110]})
+    assert error.value.rule == "Gat.d"
+    geometry_of({"w": [400, 600], "spaces": [140, 110]})
+    with pytest.raises(RuleError) as error:
+        geometry_of({"w": [600, 400], "spaces": [110, 135]})
+    assert error.value.rule == "Gat.d"
+
+
+def test_fourfold_pull_up_draws_a_bitcell_with_gat_d_kept():
+    # the pullup_4x fault's sizes: before least_spaces the pass gates faced the wide pull-up
+    # diffusion 40 nm away, and the kit's deck found Gat.d in the bitcell
+    sizes = resized(cell_sizes("bitcell8t"), {"p1": (0.60, 0.13), "p2": (0.60, 0.13)})
+    clean, (clean_width, _) = bitcell8t.draw()
+    wide, (wide_width, _) = bitcell8t.draw(sizes)
+    # both pass gates take 30 nm more on each side
+    assert wide_width == clean_width + 4 * 30
 
 
 def test_pmos_row_has_well_and_implant():

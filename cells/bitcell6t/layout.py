@@ -4,7 +4,7 @@ from nousel.bitcell import (CONTACT, FOOT, HALF, M1_END, M1_SPACE, MN_SPACE, MN_
 from nousel.layout import CellLayout
 from nousel.netlist import cell_sizes
 from nousel.tech.rules import rule
-from nousel.templates import contact_gate_space, geometry_of, nmos_row, pmos_row, poly_contact
+from nousel.templates import geometry_of, least_spaces, nmos_row, pmos_row, poly_contact
 
 
 def draw(sizes=None, labels=True):
@@ -18,9 +18,10 @@ def draw(sizes=None, labels=True):
 
     # nmos row: bl, dn, vss, dnb, blb
     # the inverter gates run through both rows, so each takes the wider space of its two devices
-    inverter = [max(contact_gate_space(p.w), contact_gate_space(n.w)) for p, n in ((p1, n1), (p2, n2))]
     n_widths = [n3.w, n1.w, n2.w, n4.w]
-    n_spaces = [contact_gate_space(n3.w), *inverter, contact_gate_space(n4.w)]
+    n_least = least_spaces(n_widths)
+    inverter = [max(pair) for pair in zip(n_least[1:3], least_spaces([p1.w, p2.w]))]
+    n_spaces = [n_least[0], *inverter, n_least[3]]
     n_row = geometry_of({"w": n_widths, "l": length, "margin": margin, "spaces": n_spaces})
     width = n_row.width
     n_reach = row_reach(n_widths)

@@ -6,7 +6,7 @@ from nousel.bitcell import (CONTACT, FOOT, HALF, M1_END, M1_SPACE, MN_SPACE, MN_
 from nousel.layout import CellLayout
 from nousel.netlist import cell_sizes
 from nousel.tech.rules import rule
-from nousel.templates import contact_gate_space, geometry_of, nmos_row, pmos_row, poly_contact, via1
+from nousel.templates import geometry_of, least_spaces, nmos_row, pmos_row, poly_contact, via1
 
 
 def draw(sizes=None, labels=True):
@@ -25,9 +25,10 @@ def draw(sizes=None, labels=True):
 
     # pmos row sets the width: dn-cal-pn-dnb-vdd-dn-pnb-cal-dnb
     # the inverter gates run through both rows, so each takes the wider space of its two devices
-    inverter = [max(contact_gate_space(p.w), contact_gate_space(n.w)) for p, n in ((p1, n1), (p2, n2))]
     p_widths = [p3.w, p1.w, p2.w, p4.w]
-    p_spaces = [contact_gate_space(p3.w), *inverter, contact_gate_space(p4.w)]
+    p_least = least_spaces(p_widths)
+    inverter = [max(pair) for pair in zip(p_least[1:3], least_spaces([n1.w, n2.w]))]
+    p_spaces = [p_least[0], *inverter, p_least[3]]
     p_row = geometry_of({"w": p_widths, "l": length, "margin": margin, "spaces": p_spaces})
     width = p_row.width
     p_dn_x, p_pn_x, vdd_x, p_pnb_x, p_dnb_x = p_row.contacts

@@ -1,9 +1,9 @@
 from nousel.templates.array import Array, place_array
 from nousel.templates.contacts import poly_contact, via1, via2
-from nousel.templates.mos import contact_gate_space, geometry_of, nmos_row, pmos_row
+from nousel.templates.mos import contact_gate_space, geometry_of, least_spaces, nmos_row, pmos_row
 from nousel.templates.ring import STRIP, hole_around, isolated_well, isolation_reach, least_hole, ptap_ring
 from nousel.templates.tap import ntap, ptap
 
 __all__ = ["nmos_row", "pmos_row", "ntap", "ptap", "poly_contact", "via1", "via2", "geometry_of",
-           "contact_gate_space", "ptap_ring", "isolated_well", "hole_around", "isolation_reach", "least_hole",
+           "contact_gate_space", "least_spaces", "ptap_ring", "isolated_well", "hole_around", "isolation_reach", "least_hole",
            "STRIP", "Array", "place_array"]

@@ -22,9 +22,25 @@ class RowGeometry:
     pad: int
 
 
+def least_spaces(widths):
+    """Least contact to gate space of each gate of a row.
+
+    A gate wider than the pads keeps its diffusion out to the pad edges, so the poly end of a
+    narrower neighbour beside that pad must clear it by Gat.d as well.
+    """
+    least = []
+    for index, width in enumerate(widths):
+        neighbours = widths[max(index - 1, 0):index] + widths[index + 1:index + 2]
+        if any(other > max(width, PAD) for other in neighbours):
+            least.append(max(contact_gate_space(width), rule("Gat.d") + rule("Cnt.c")))
+        else:
+            least.append(contact_gate_space(width))
+    return least
+
+
 def gate_spaces(widths, spaces=None):
     """Contact to gate space of each gate, the rule value unless a wider one is asked for."""
-    least = [contact_gate_space(width) for width in widths]
+    least = least_spaces(widths)
     if spaces is None:
         return least
     if len(spaces) != len(widths):

@@ -21,6 +21,8 @@ Nousel is a Python library of layout primitives for the IHP SG13G2 process, buil
 | `make signoff` | builds, then runs `signoff run` on both sign-off configurations |
 | `make sizing` | reruns the sizing study of both bitcells (3.3 minutes on 8 cores in the run that doc/sizing.rst names, outside CI) and rewrites doc/sizing.rst, its plots and doc/sizing/choice.toml |
 | `make mc` | builds, extracts both bitcells with `signoff extract` and runs the 500-sample Monte Carlo of their hold SNM, dummy-read SNM and write margin at the five corners (10.0 minutes on 8 cores in the run that doc/mc.rst names, outside CI), then rewrites doc/mc.rst, its plots and its CSV files |
+| `make fault-report` | rewrites doc/faults.rst from the last sign-off run of signoff/sram8t.toml in build/signoff/sram8t (its report.json, spec/values.csv and the run folders of the faults and of the bench swing) and, with DRAW=build/fault-draw/seed-N, from a finished draw; it fails when that run lacks the faults check, a fault or a figure |
+| `make fault-draw SEED=N COUNT=K` | builds, draws K layout faults with seed N from a fixed catalogue, plants each in a copy of the built GDS of bitcell8t or array4x4_8t, runs them with `signoff run build/fault-draw/seed-N/draw.toml --only faults` and writes build/fault-draw/seed-N/table.md and table.csv with the catching check or the class of each survivor (outside CI, a score that gates nothing; 60 s for 24 faults on 8 cores); it fails when signoff did not judge every fault |
 | `make clean` | removes build/ |
 
 The Makefile exports `PDK_ROOT` (default /opt/pdk) and sets `PDK=ihp-sg13g2` for every recipe. `PDK` is assigned, not defaulted, because a machine may carry another kit in its environment. The project is not installed into the environment. Every command runs from the root of the checkout, where `python -m` finds nousel and cells, and plain `pytest` in the environment runs the same tests because pyproject.toml sets the test path and the import path.
@@ -32,7 +34,7 @@ The Makefile exports `PDK_ROOT` (default /opt/pdk) and sets `PDK=ihp-sg13g2` for
 | configuration | covers |
 |---|---|
 | signoff/primitives.toml | one stand-alone instance of each laygo2 template (prim_nmos, prim_pmos, prim_ptap, prim_ntap, prim_ptap_ring, prim_iso_nmos) and the mirrored 4 x 4 arrays of both bitcells through DRC and LVS |
-| signoff/sram8t.toml | bitcell8t and bitcell6t against the locked specification in signoff/sram8t.limits.toml, with the cell benches of benches/ and the project row retention; the 4 x 4 arrays with the goal area_ratio_array4x4 (no bound), printed beside the locked area_ratio_8t_6t; the planted fault tap_spacing_cut |
+| signoff/sram8t.toml | bitcell8t and bitcell6t against the locked specification in signoff/sram8t.limits.toml, with the cell benches of benches/ and the project rows retention and access_slope (printed, no limit); the 4 x 4 arrays with the goal area_ratio_array4x4 (no bound), printed beside the locked area_ratio_8t_6t; the planted faults tap_spacing_cut (drc), p4_short and cal_wl_short (lvs) and pullup_4x (row write_margin), each a patch in tests/faults |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is an open item, and open items remain on signoff/pending, a row each with its reason. Each run leaves its report and the logs of every tool in build/signoff/NAME/.
 
@@ -50,6 +52,7 @@ Each bench is a plain ngspice deck in benches/ that instantiates one cell by nam
 | leakage, leakage_6t | 8T, 6T | cell_pa | standby current drawn from VDD, BL and BLB, the larger of both stored values |
 | vmin | 8T | vmin_v | bisection on VDD from 0.6 V towards 0.2 V; a level passes when the sample holds and survives a dummy read for 1 us, writes in 10 ns and reads 50 mV in 50 ns, each with both values (nousel.analysis.vmin) |
 | retention | 8T | log_window_us | longest read (CAL at VDD, WL at ground) after which a column half-selected cell still holds its data, bisection in log scale from 10 ns to 10000 s, both values (nousel.analysis.retention) |
+| swing | 8T | slope_n (row access_slope, printed), swing_mv | subthreshold swing of the access device N3: WL swept from 0 to 0.75 VDD with BL at ground and pn held near VDD by P1, least slope of log10 of the BL current over 30 mV windows (nousel.analysis.swing); read by the fault report |
 
 Every bench prints more than its figure (the read benches the time to 50 mV and the bitline ramp rate, for example), and signoff lists those values in its run folder. `make` prints the 6T against 8T comparison of the last run at every corner, and `make mc` runs the Monte Carlo of doc/mc.rst.
 
@@ -69,17 +72,17 @@ Every bench prints more than its figure (the read benches the time to 50 mV and 
 | IHP SG13G2 process kit | ihp-sg13g2 under PDK_ROOT | models, rule decks and device definitions |
 | signoff | preinstalled on the machine | the project's sign-off command |
 
-The project imports laygo2, klayout (the PyPI module `klayout.db`), numpy, scipy, jinja2, matplotlib (the plots of the sizing and Monte Carlo reports) and pytest, and gdstk is pinned with them although no module imports it yet. pyyaml is pinned as well, because laygo2 imports it and matplotlib without declaring them. Every other line of requirements.txt is a dependency of these packages.
+The project imports laygo2, klayout (the PyPI module `klayout.db`), numpy, scipy, jinja2, matplotlib (the plots of the sizing and Monte Carlo reports) and pytest, and gdstk (the GDS edits of the random fault draw, nousel/faults/catalogue.py). pyyaml is pinned as well, because laygo2 imports it and matplotlib without declaring them. Every other line of requirements.txt is a dependency of these packages.
 
 ## Repository
 
 | path | contents |
 |---|---|
-| nousel/ | the library: technology (layers, rules, grids), laygo2 templates (MOS rows, taps, guard rings, the isolated well, the array placer), the own rule scripts (nousel/rules), GDS export, netlist rendering, the post scripts of the benches (SNM, N-curve, write trip, read window, Vmin), the sizing study, the Monte Carlo, the 6T against 8T comparison and the build entry point |
+| nousel/ | the library: technology (layers, rules, grids), laygo2 templates (MOS rows, taps, guard rings, the isolated well, the array placer), the own rule scripts (nousel/rules), GDS export, netlist rendering, the post scripts of the benches (SNM, N-curve, write trip, read window, Vmin, subthreshold swing), the sizing study, the Monte Carlo, the fault report (nousel/faults), the 6T against 8T comparison and the build entry point |
 | cells/ | one generator for each cell, each with the size table (sizes.toml) that both its layout and its schematic are made from |
 | benches/ | ngspice testbenches and their .spiceinit |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests and their cases, and the planted faults in tests/faults |
-| doc/ | design documents (layout library, stick diagrams, sizing, Monte Carlo, design review) |
+| doc/ | design documents (layout library, stick diagrams, sizing, Monte Carlo, planted faults, design review) |
 | build/ | everything that is built, never committed |
 | .ci/run | CI entry point |
