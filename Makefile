@@ -57,10 +57,11 @@ mc: $(BUILD_STAMP)
 	$(VENV_PYTHON) -m nousel.mc --out $(BUILD)/mc --doc doc --samples 500
 
 # the fault report, from the last sign-off run of signoff/sram8t.toml and the draw named by
-# DRAW=build/fault-draw/seed-N if given; it rewrites doc/faults.rst
+# DRAW=build/fault-draw/seed-N if given; RUN_NAME names that run where the tree has changed since it;
+# it rewrites doc/faults.rst
 fault-report: $(VENV_STAMP)
 	$(VENV_PYTHON) -m nousel.faults.report --config signoff/sram8t.toml --run $(BUILD)/signoff/sram8t --doc doc/faults.rst \
-		$(if $(DRAW),--draw $(DRAW))
+		$(if $(DRAW),--draw $(DRAW)) $(if $(RUN_NAME),--name "$(RUN_NAME)")
 
 # a seeded random draw of layout faults in bitcell8t and array4x4_8t, outside CI; its table is a score,
 # never a gate, and it exits non-zero only when signoff did not judge every fault

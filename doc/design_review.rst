@@ -103,7 +103,8 @@ missing part.
      - Confirmed as a listed miss with its figure and the analysis in the fault report. The
        design is not weakened.
      - [[fault]] pullup_4x in signoff/sram8t.toml is not caught: the write margin with it is
-       254.6 mV at sf against 283.6 mV clean (Planted faults, Specification faults), and it
+       254.6 mV at sf against 283.6 mV clean in the signoff run of signoff/sram8t.toml at
+       commit 1ac2e00 (Planted faults, Specification faults), and it
        stays listed as sram8t:faults:pullup_4x. The shift against n kT/q ln 4 at each corner
        is in Planted faults, Fourfold pull-up, and tests/test_fault_report.py compares the two
        at tt. nousel:doc:fault_report stays until the driver and tile faults are planted.
@@ -333,7 +334,8 @@ missing part.
    * - N19
      - The hand estimate of the fourfold pull-up's write trip shift, n kT/q ln 4 with n from the
        swing of the extracted access device, misses the simulated shift by more than a factor
-       of 1.5 at ss_cold, ff_hot and sf. The ratio lies between 0.62 and 1.56 at the five corners.
+       of 1.5 at ss_cold, ff_hot and sf. The ratio lies between 0.62 and 1.56 at the five corners
+       in the signoff run of signoff/sram8t.toml at commit 1ac2e00.
      - minor
      - None yet. The estimate leaves out that P2 widens with P1 and that N3 is not in weak
        inversion at the trip. The shares of both are not separated, and the row

@@ -253,7 +253,8 @@ def test_every_planted_fault_is_in_the_committed_report():
 
 def write_draw(folder, rows, seed=7):
     folder.mkdir()
-    (folder / "faults.json").write_text(json.dumps({"seed": seed}))
+    (folder / "faults.json").write_text(json.dumps({"seed": seed, "sources": {
+        "cellx": {"gds": "build/gds/cellx.gds", "sha256": "0123"}}}))
     lines = ["name,change,result,class,reason"] + [",".join(row) for row in rows]
     (folder / "table.csv").write_text("\n".join(lines) + "\n")
     return folder
@@ -273,6 +274,7 @@ def test_draw_counts_and_survivors(tmp_path):
     text = render(data)
     assert "make fault-draw SEED=7 COUNT=4" in text
     assert "1 of the survivors are real holes" in text
+    assert "layouts other than those of the sign-off run above" in text
 
 
 def test_unfinished_or_garbled_draw_fails(tmp_path):

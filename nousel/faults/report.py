@@ -258,7 +258,9 @@ def read_draw(folder):
     """Counts and survivors of a random draw of layout faults, from its table.csv and faults.json."""
     folder = Path(folder)
     try:
-        seed = json.loads((folder / "faults.json").read_text())["seed"]
+        plan = json.loads((folder / "faults.json").read_text())
+        seed = plan["seed"]
+        sources = {entry["gds"]: entry["sha256"] for entry in plan["sources"].values()}
         with open(folder / "table.csv", newline="") as stream:
             rows = list(csv.DictReader(stream))
     except FileNotFoundError as failure:
@@ -275,7 +277,7 @@ def read_draw(folder):
                  for row in rows if row["result"] == "survived"]
     return {"seed": seed, "count": len(rows), "name": f"make fault-draw SEED={seed} COUNT={len(rows)}", "caught": results.count("caught"),
             "not_run": results.count("not run"), "survivors": survivors,
-            "holes": [row for row in survivors if row[2] != "no electrical change"]}
+            "holes": [row for row in survivors if row[2] != "no electrical change"], "sources": sources}
 
 
 def caught_text(result):
@@ -333,10 +335,14 @@ def build_report(config, run, root, run_name=None, date=None, draw=None, draw_na
     if pullup is None:
         raise FaultReportError(f"{config}: no spec fault named {PULLUP_FAULT}, so the pull-up analysis has no figures")
 
-    return {"run": run_name or default_run_name(config, report), "verdict": report.get("verdict", "unknown"),
+    data = {"run": run_name or default_run_name(config, report), "verdict": report.get("verdict", "unknown"),
             "date": date or datetime.now(timezone.utc).strftime("%Y-%m-%d"), "config": config,
             "entries": entries, "pullup": pullup, "corners": corners,
             "draw": read_draw(draw) if draw else None, "draw_name": draw_name}
+    if data["draw"]:
+        inputs = report.get("inputs") or {}
+        data["draw"]["same_layouts"] = all(inputs.get(path) == digest for path, digest in data["draw"]["sources"].items())
+    return data
 
 
 def shortened(text, length=SHORT):
