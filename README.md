@@ -22,7 +22,7 @@ Nousel is a Python library of layout primitives for the IHP SG13G2 process, buil
 | `make sizing` | reruns the sizing study of both bitcells (3.3 minutes on 8 cores in the run that doc/sizing.rst names, outside CI) and rewrites doc/sizing.rst, its plots and doc/sizing/choice.toml |
 | `make mc` | builds, extracts both bitcells with `signoff extract` and runs the 500-sample Monte Carlo of their hold SNM, dummy-read SNM and write margin at the five corners (10.0 minutes on 8 cores in the run that doc/mc.rst names, outside CI), then rewrites doc/mc.rst, its plots and its CSV files |
 | `make fault-report` | rewrites doc/faults.rst from the last sign-off run of signoff/sram8t.toml in build/signoff/sram8t (its report.json, spec/values.csv and the run folders of the faults and of the bench swing) and, with DRAW=build/fault-draw/seed-N, from a finished draw; it fails when that run lacks the faults check, a fault or a figure |
-| `make fault-draw SEED=N COUNT=K` | builds, draws K layout faults with seed N from a fixed catalogue, plants each in a copy of the built GDS of bitcell8t or array4x4_8t, runs them with `signoff run build/fault-draw/seed-N/draw.toml --only faults` and writes build/fault-draw/seed-N/table.md and table.csv with the catching check or the class of each survivor (outside CI, a score that gates nothing; 60 s for 24 faults on 8 cores); it fails when signoff did not judge every fault |
+| `make fault-draw SEED=N COUNT=K` | builds, draws K layout faults with seed N from a fixed catalogue, plants each in a copy of the built GDS of bitcell8t or array4x4_8t, runs them with `signoff run build/fault-draw/seed-N/draw.toml --only faults` and writes build/fault-draw/seed-N/table.md and table.csv with the catching check or the class of each survivor (outside CI, a score that gates nothing; about a minute for 24 faults on 8 cores in the draw that doc/faults.rst names); it fails when signoff did not judge every fault |
 | `make clean` | removes build/ |
 
 The Makefile exports `PDK_ROOT` (default /opt/pdk) and sets `PDK=ihp-sg13g2` for every recipe. `PDK` is assigned, not defaulted, because a machine may carry another kit in its environment. The project is not installed into the environment. Every command runs from the root of the checkout, where `python -m` finds nousel and cells, and plain `pytest` in the environment runs the same tests because pyproject.toml sets the test path and the import path.
