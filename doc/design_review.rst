@@ -2,7 +2,7 @@ Design review
 =============
 
 This table follows every finding of the plan's design review (Design review of the plan,
-findings R1 to R13, where R12 and R13 are also the two cases of the second review of the plan)
+findings R1 to R15, where R12 and R13 are also the two cases of the second review of the plan)
 and the findings made while building the project (N1 onwards). Each row
 gives the case that fails, its severity, the fix or the reason there is none, and the test or
 run that covers it. Where that test does not exist yet, the row names the step of the order
@@ -45,9 +45,14 @@ missing part.
      - serious
      - The generators write the well junctions beside the extracted netlist in the driver and
        tile benches.
-     - Not built yet: wordline and cal benches with the well elements and a hand calculation
-       of the well capacitance, in steps 5 and 6. Pending: nousel:bench:wordline,
-       nousel:bench:cal.
+     - Wordline driver: the build writes a ddnwpsub element for every n-well polygon on vppn
+       (build/netlist/wl_driver_wells.spice), the bench wordline includes it, and Cb is sized
+       with it. tests/test_wells.py compares the area and perimeter of a drawn L-shaped well
+       and the element's capacitance at 0 V and 0.6 V with a hand calculation from the model's
+       constants. Without the element the bench reads the wordline 13 to 16 % above 1.3 VDD at
+       four corners (Bootstrapped wordline driver, Without the well element). The isolated
+       well of the CAL driver is not built yet (step 6, nousel:cell:cal_driver,
+       nousel:bench:cal).
    * - R4
      - The 8T NMOS row needs seven contacts in three diffusions, so a two-row 8T is 1.38
        times the 6T by width alone.
@@ -63,8 +68,9 @@ missing part.
        band within 50 ns.
      - minor
      - The unselected driver PMOS gates and the switch gate are driven to VPPN.
-     - Not built yet: wordline bench at FF 85 C (row wl_boost), step 5. Pending:
-       nousel:cell:wl_driver, nousel:bench:wordline.
+     - Bench wordline at FF 85 C (row wl_boost): vppn falls by 32.6 mV over the 50 ns pulse
+       and the wordline ends 2.44 % from 1.3 VDD, in the signoff run of signoff/sram8t.toml
+       named in Bootstrapped wordline driver, Results.
    * - R6
      - The access leakage of 15 unselected cells was budgeted four times low (334 pA a cell
        at FF 85 C).
@@ -148,6 +154,24 @@ missing part.
      - Not built yet: the pattern bench, step 7, with a planted copy that checks only at the
        end and must miss this case while the product bench catches it. Pending:
        nousel:bench:pattern, nousel:case:half_select_rewrite.
+   * - R14
+     - The CAL budget left out the level shifters, which are the largest part of the load on
+       VN.
+     - serious
+     - Cvn counts the shifters, and Cb is 0.6 pF or more, sized with them at the worst corner.
+     - Not built yet: cal bench (row cal_settle) and the hand figure of VN, step 6. Pending:
+       nousel:cell:cal_driver, nousel:bench:cal.
+   * - R15
+     - The WL budget left out the nodes that follow vppn, and at SS -40 C the boost came too
+       late for a 10 ns write.
+     - serious
+     - Cvppn counts every following node, Cb was sized with them and with the well element
+       (7.2 x 7.2 um, 79 fF), and the row driver and the kick were sized at SS -40 C.
+     - Rows wl_boost and wl_boost_write of the bench wordline at the five corners (at most
+       2.85 % and 2.80 %, both at SS -40 C, where the wordline is within 10 % of 1.3 VDD
+       4.98 ns after the row enable). tests/test_boost.py compares vppn after the kick with
+       VDD x (1 + Cb / (Cb + Cvppn)), Cvppn summed from the extracted netlists and the well
+       element, at tt (Bootstrapped wordline driver, Boosted load).
    * - N1
      - signoff's analog kind refuses signoff/primitives.toml, which holds only stretch rows
        because the primitives specification has no binding row ("no binding row is measured
@@ -353,3 +377,38 @@ missing part.
        signoff/sram8t.toml --only lvs`` and ``signoff sim`` of hold, dummy_read, write and read at
        tt, passes LVS, extracts the same netlist and prints the same four figures as the clean
        cell. The random draw moves only pin labels.
+   * - N21
+     - A test of the bitline capacitance compared farads with ``pytest.approx``, whose default
+       absolute tolerance of 1e-12 passes any value within 1 pF, so it could not fail.
+     - minor
+     - The comparison is made in fF with no absolute tolerance.
+     - tests/test_benches.py (test_read_rate_is_read_current_over_bitline_capacitance).
+   * - N22
+     - The own wide-line check, like the kit's deck, judges the space from a wide line to any
+       line, but two wide lines side by side are not flagged: two 2 um Metal5 lines 220 nm
+       apart pass, where Mn.e asks 240 nm.
+     - minor
+     - None yet. No drawn cell has two wide lines side by side (the MIM plus pad keeps Mn.e
+       from its plate).
+     - tests/test_rules.py (test_wide_spacing_between_two_wide_lines), a listed miss that is
+       expected to fail; pending row nousel:miss:wide_pair_spacing.
+   * - N23
+     - The kit has no model of a plain n-well to substrate junction. ddnwpsub, the nearest,
+       models an n-well over nBuLay, and it adds a fixed corner term of about 5.6 fF to every
+       well, so the element likely overstates the vppn well, mostly through its perimeter term.
+     - minor
+     - Cb is sized with the element, so a smaller real well lifts the level. The five vppn
+       wells are kept as five polygons, because a bridge that merged them would add more
+       perimeter than the corner terms it saves.
+     - Bootstrapped wordline driver, The n-well of vppn; tests/test_wells.py.
+   * - N24
+     - At the first sizes the wordline driver (0.8 um driver PMOS, a four-stage kick chain of
+       small inverters) reached 0.9 VDD 8 ns after the row enable at SS -40 C, and the kick came
+       10 ns after boost, so a 10 ns write pulse ended unboosted (a schematic study with
+       extracted cell loads).
+     - serious
+     - The driver PMOS is 4.8 um, the kick is two stages from boost with a 9.6 um PMOS, and the
+       switch gate is driven faster than the kick.
+     - Row wl_boost_write (at most 10 %, a project row, met at every corner) and the printed
+       row wl_rise.
+

@@ -32,8 +32,13 @@ Templates
        ntap ring (the isolation net), nBuLay under the whole well
      - prim_iso_nmos (one NMOS of 0.30/0.13, its bulk on the port vb, the well on viso,
        inside a substrate ring on vss)
-   * - poly_contact, via1, via2
-     - a gate contact and the Via1 and Via2 stacks
+   * - mim
+     - a cap_cmim: the Metal5 bottom plate (minus), the MIM layer of the given w and l, the
+       TopVia1 array and TopMetal1 top plate, and a Metal5 pad beside the plate that carries the
+       top plate down (plus), so that both terminals are on Metal5
+     - prim_mim (5 x 5 um)
+   * - poly_contact, via1, via2, via3, via4
+     - a gate contact and the Via1 to Via4 stacks
      - inside every other instance
 
 MOS rows
@@ -89,6 +94,35 @@ prim_iso_nmos also carries a ptap ring on vss in the substrate, NBL.f (500 nm) c
 nBuLay. Magic extracts the body as its own net, apart from the substrate, so the NMOS bulk
 matches the port vb in LVS, and a body merged into the substrate would short vb to vss there.
 With the nBuLay removed from a copy of the layout, signoff's lvs reports exactly that short.
+
+Strips
+------
+
+The wordline driver is built from strips (nousel/strip.py). A strip is a row of CMOS stages
+between a ptap rail at its bottom edge and an ntap rail at its top edge, so that strips can be
+stacked and mirrored like bitcell rows. A stage has PMOS fingers of one width and, under its
+first fingers, NMOS fingers of one width that share their gates. Sources run to the rails, and
+drains to one Metal1 drain line between the two diffusions. The gates meet a poly bar below
+the PMOS diffusion, whose contact over the first source carries Via1, and the drain line
+carries Via1 at its last drain, so that each stage has its input and output on Metal2. One
+pSD covers every PMOS diffusion of a strip, to leave no notch between stages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - level
+     - set by
+   * - NMOS centre
+     - pSD.d and pSD.j from the ptap's pSD, Gat.d and Cnt.f of the poly end to the ptap
+   * - poly bar
+     - Cnt.e of its contact to the NMOS diffusion, M1.b of the input pad to the source metal
+   * - drain line
+     - M1.b above the input pad, 210 nm tall for Via1
+   * - PMOS centre
+     - M1.b of the source metal above the drain line, NW.c and NW.d between the diffusions
+   * - ntap rail
+     - pSD.i above the PMOS gates and pSD.d1 to the tap
 
 Arrays
 ------

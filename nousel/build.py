@@ -5,7 +5,9 @@ from cells.arrays import layout as arrays
 from cells.bitcell6t import layout as bitcell6t
 from cells.bitcell8t import layout as bitcell8t
 from cells.primitives import layout as primitives
+from cells.wl_driver import layout as wl_driver
 from nousel.netlist import write_cell, write_table
+from nousel.wells import nwell_shapes, write_well_element
 
 BITCELLS = {"bitcell8t": bitcell8t, "bitcell6t": bitcell6t}
 
@@ -24,6 +26,12 @@ def build(out):
         write_table(arrays.table(name), out / "netlist")
         arrays.build(name, out / "gds" / f"{name}.gds")
         print(f"built {name}")
+    write_table(wl_driver.table(), out / "netlist")
+    gds = out / "gds" / "wl_driver.gds"
+    driver = wl_driver.build(gds)
+    wells = nwell_shapes(gds, "wl_driver", driver.well_probes)
+    write_well_element(out / "netlist" / "wl_driver_wells.spice", "vppn", "vss", wells, name="nwell_vppn")
+    print("built wl_driver")
 
 
 def main():

@@ -84,7 +84,7 @@ print read_a
 
     # the hand figure leaves out the junction and overlap capacitance of the 16 access
     # drains, so the simulated ramp is somewhat slower
-    assert capacitance == pytest.approx(12e-15, rel=0.2)
+    assert capacitance * 1e15 == pytest.approx(12, rel=0.2, abs=0)
     assert 0.6 < rate / hand < 1.1, (rate, hand)
 
 
@@ -188,15 +188,33 @@ BENCHES_LISTED, ROWS = configuration()
 REPORTED = {"swing": {"swing_mv"}}
 
 
+# benches of a block, with the cells that load it
+LOADS = {"wordline": {"bitcell8t"}}
+
+
+@pytest.fixture(scope="session")
+def extracted_driver(extracted):
+    netlist = ROOT / "build" / "extracted" / "wl_driver.spice"
+    if not netlist.is_file():
+        environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+        subprocess.run(["signoff", "extract", "signoff/sram8t.toml", "wl_driver"], cwd=ROOT, env=environment,
+                       check=True)
+    return dict(extracted, wl_driver=netlist)
+
+
 @pytest.mark.parametrize("listed", BENCHES_LISTED, ids=[listed["name"] for listed in BENCHES_LISTED])
-def test_each_deck_runs_alone(listed, tmp_path, extracted):
+def test_each_deck_runs_alone(listed, tmp_path, extracted_driver):
     deck = ROOT / listed["deck"]
     instances = {line.split()[-1] for line in deck.read_text().splitlines() if line.lower().startswith("x")}
-    assert len(instances) == 1, instances
-    cell = instances.pop()
+    cells = {row["cell"] for row in ROWS if row["figure"].split(".", 1)[0] == listed["name"]}
+    assert len(cells) == 1, cells
+    assert instances - LOADS.get(listed["name"], set()) == cells, instances
 
     folder = tmp_path / listed["name"]
-    figures = run(render_deck(deck, TT, None, models()), extracted[cell], folder)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(extracted_driver[cell].read_text() for cell in sorted(instances)))
+    text = render_deck(deck, TT, None, models()).replace("$ROOT", str(ROOT))
+    figures = run(text, netlist, folder)
     if "post" in listed:
         environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=f"{TT.vdd:g}",
                            SIGNOFF_TEMP=f"{TT.temp:g}")

@@ -561,3 +561,11 @@ def test_kit_deck_flags_the_same_cases(tmp_path):
     expected = {name: rules_expected for name, _, rules_expected in KIT_CASES}
     assert own == expected
     assert kit == expected
+
+
+# listed miss, design review N22: two wide lines side by side are not judged against each other
+@pytest.mark.xfail(strict=True, reason="listed miss N22: a wide line beside another wide line is not judged")
+def test_wide_spacing_between_two_wide_lines(tmp_path):
+    shapes = line_pair("Metal5", 2000, 220, 5000, 10000, neighbour=2000)
+    result = check("wide_spacing", write(tmp_path / "wide.gds", shapes))
+    assert [(violation.rule, violation.layer) for violation in result.violations] == [("Mn.e", "Metal5")]

@@ -4,8 +4,8 @@ from nousel.bitcell import CONTACT, HALF, M1_SPACE, PAD, RAIL, snap
 from nousel.layout import CellLayout
 from nousel.netlist import load_library
 from nousel.tech.rules import rule
-from nousel.templates import (STRIP, geometry_of, hole_around, isolated_well, isolation_reach, nmos_row, ntap,
-                              pmos_row, poly_contact, ptap, ptap_ring)
+from nousel.templates import (STRIP, geometry_of, hole_around, isolated_well, isolation_reach, mim, nmos_row,
+                              ntap, pmos_row, poly_contact, ptap, ptap_ring)
 
 SIZES = Path(__file__).with_name("sizes.toml")
 TAP_LENGTH = 1000
@@ -108,10 +108,22 @@ def _tap(cell, table, kind):
     cell.port(net, "Metal1", 0, -RAIL // 2, TAP_LENGTH, RAIL // 2)
 
 
+def _mim(cell, table):
+    device = next(iter(table.devices.values()))
+    cell.place(mim, (0, 0), w=device.w, l=device.l)
+    pins = mim.draw({"w": device.w, "l": device.l}).pins
+    (x0, y0), (x1, y1) = pins["plus"].xy.tolist()
+    cell.port(device.plus, "Metal5", x0, y0, x1, y1)
+
+    # the minus label sits on the rim of the bottom plate, clear of the MIM
+    (x0, y0), (x1, y1) = pins["minus"].xy.tolist()
+    cell.port(device.minus, "Metal5", x0, y0, x0 + rule("MIM.c"), y1)
+
+
 DRAW = {"prim_nmos": lambda c, t: _mos(c, t, "nmos"), "prim_pmos": lambda c, t: _mos(c, t, "pmos"),
         "prim_ptap": lambda c, t: _tap(c, t, "ptap"), "prim_ntap": lambda c, t: _tap(c, t, "ntap"),
         "prim_ptap_ring": lambda c, t: _ringed(c, t, "ptap_ring"),
-        "prim_iso_nmos": lambda c, t: _ringed(c, t, "isolated")}
+        "prim_iso_nmos": lambda c, t: _ringed(c, t, "isolated"), "prim_mim": _mim}
 
 
 def tables():

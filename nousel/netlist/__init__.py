@@ -5,9 +5,10 @@ from pathlib import Path
 import jinja2
 
 from nousel.tech.rules import RuleError, check_grid, check_min
+from nousel.templates.mim import check_size
 
 ROOT = Path(__file__).resolve().parents[2]
-MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "mim": "cap_cmim"}
 
 
 @dataclass(frozen=True)
@@ -20,6 +21,26 @@ class Device:
     b: str
     w: int
     l: int
+
+    terminals = ("d", "g", "s", "b")
+
+    @property
+    def model(self):
+        return MODELS[self.kind]
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """A cap_cmim, plus on the top plate."""
+
+    name: str
+    kind: str
+    plus: str
+    minus: str
+    w: int
+    l: int
+
+    terminals = ("plus", "minus")
 
     @property
     def model(self):
@@ -45,15 +66,26 @@ def _nm(value, what):
     return check_grid(nm, what)
 
 
+def _size(kind, name, w, l):
+    if kind == "mim":
+        return check_size(_nm(w, f"{name} width"), _nm(l, f"{name} length"), name)
+    w_nm = check_min(_nm(w, f"{name} width"), "Act.a", f"{name} width")
+    l_nm = check_min(_nm(l, f"{name} length"), "Gat.a", f"{name} length")
+    return w_nm, l_nm
+
+
 def _table(path, cell, table):
     devices = {}
     for name, row in table.get("device", {}).items():
-        if row["kind"] not in MODELS:
-            raise ValueError(f"{path}: device {name} has unknown kind {row['kind']}")
+        kind = row["kind"]
+        if kind not in MODELS:
+            raise ValueError(f"{path}: device {name} has unknown kind {kind}")
         pins = row["pins"]
-        w = check_min(_nm(row["w"], f"{name} width"), "Act.a", f"{name} width")
-        l = check_min(_nm(row["l"], f"{name} length"), "Gat.a", f"{name} length")
-        devices[name] = Device(name, row["kind"], pins["d"], pins["g"], pins["s"], pins["b"], w, l)
+        w, l = _size(kind, name, row["w"], row["l"])
+        if kind == "mim":
+            devices[name] = Capacitor(name, kind, pins["plus"], pins["minus"], w, l)
+        else:
+            devices[name] = Device(name, kind, pins["d"], pins["g"], pins["s"], pins["b"], w, l)
     try:
         source = path.resolve().relative_to(ROOT).as_posix()
     except ValueError:
@@ -67,8 +99,7 @@ def resized(table, sizes):
     for name, (w, l) in sizes.items():
         if name not in devices:
             raise KeyError(f"{table.cell} has no device {name}")
-        w_nm = check_min(_nm(w, f"{name} width"), "Act.a", f"{name} width")
-        l_nm = check_min(_nm(l, f"{name} length"), "Gat.a", f"{name} length")
+        w_nm, l_nm = _size(devices[name].kind, name, w, l)
         devices[name] = replace(devices[name], w=w_nm, l=l_nm)
     return replace(table, devices=devices, source=f"{table.source} with sizing changes")
 
@@ -96,7 +127,7 @@ def arrayed(table, name, rows, columns, row_ports, shared_ports):
         for column in range(columns):
             for device in table.devices.values():
                 copy = replace(device, name=f"{device.name}_r{row}_c{column}",
-                               **{pin: net(getattr(device, pin), row, column) for pin in "dgsb"})
+                               **{pin: net(getattr(device, pin), row, column) for pin in device.terminals})
                 devices[copy.name] = copy
     ports = [f"{port}[{column}]" for port in column_ports for column in range(columns)]
     ports += [f"{port}[{row}]" for port in row_ports for row in range(rows)]

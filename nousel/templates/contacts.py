@@ -21,7 +21,9 @@ def draw_poly_contact(params):
 
 VIA_RULES = {
     1: ("Metal1", "Metal2", "Via1", "V1.a", ("V1.c", "V1.c1"), ("Mn.c", "Mn.c1")),
-    2: ("Metal2", "Metal3", "Via2", "Vn.a", ("Mn.c", "Mn.c1"), ("Vn.c", "Vn.c1")),
+    2: ("Metal2", "Metal3", "Via2", "Vn.a", ("Vn.c", "Vn.c1"), ("Mn.c", "Mn.c1")),
+    3: ("Metal3", "Metal4", "Via3", "Vn.a", ("Vn.c", "Vn.c1"), ("Mn.c", "Mn.c1")),
+    4: ("Metal4", "Metal5", "Via4", "Vn.a", ("Vn.c", "Vn.c1"), ("Mn.c", "Mn.c1")),
 }
 
 
@@ -41,3 +43,5 @@ def draw_via(params):
 poly_contact = make_template("poly_contact", draw_poly_contact, {"metal": None})
 via1 = make_template("via1", draw_via, {"level": 1, "lower": None, "upper": None})
 via2 = make_template("via2", draw_via, {"level": 2, "lower": None, "upper": None})
+via3 = make_template("via3", draw_via, {"level": 3, "lower": None, "upper": None})
+via4 = make_template("via4", draw_via, {"level": 4, "lower": None, "upper": None})
