@@ -50,7 +50,8 @@ missing part.
        with it. tests/test_wells.py compares the area and perimeter of a drawn L-shaped well
        and the element's capacitance at 0 V and 0.6 V with a hand calculation from the model's
        constants. Without the element the bench reads the wordline 13 to 16 % above 1.3 VDD at
-       four corners (Bootstrapped wordline driver, Without the well element). The isolated
+       four corners, in a scratch copy of the tree of commit 4962d22 (Bootstrapped wordline
+       driver, Without the well element). The isolated
        well of the CAL driver is not built yet (step 6, nousel:cell:cal_driver,
        nousel:bench:cal).
    * - R4
@@ -69,8 +70,8 @@ missing part.
      - minor
      - The unselected driver PMOS gates and the switch gate are driven to VPPN.
      - Bench wordline at FF 85 C (row wl_boost): vppn falls by 32.6 mV over the 50 ns pulse
-       and the wordline ends 2.44 % from 1.3 VDD, in the signoff run of signoff/sram8t.toml
-       named in Bootstrapped wordline driver, Results.
+       and the wordline ends 2.44 % from 1.3 VDD, in the .ci/run of commit 4962d22
+       (Bootstrapped wordline driver, Results).
    * - R6
      - The access leakage of 15 unselected cells was budgeted four times low (334 pA a cell
        at FF 85 C).
@@ -169,7 +170,7 @@ missing part.
        (7.2 x 7.2 um, 79 fF), and the row driver and the kick were sized at SS -40 C.
      - Rows wl_boost and wl_boost_write of the bench wordline at the five corners (at most
        2.85 % and 2.80 %, both at SS -40 C, where the wordline is within 10 % of 1.3 VDD
-       4.98 ns after the row enable). tests/test_boost.py compares vppn after the kick with
+       4.98 ns after the row enable, in the .ci/run of commit 4962d22). tests/test_boost.py compares vppn after the kick with
        VDD x (1 + Cb / (Cb + Cvppn)), Cvppn summed from the extracted netlists and the well
        element, at tt (Bootstrapped wordline driver, Boosted load).
    * - N1
@@ -384,14 +385,15 @@ missing part.
      - The comparison is made in fF with no absolute tolerance.
      - tests/test_benches.py (test_read_rate_is_read_current_over_bitline_capacitance).
    * - N22
-     - The own wide-line check, like the kit's deck, judges the space from a wide line to any
-       line, but two wide lines side by side are not flagged: two 2 um Metal5 lines 220 nm
-       apart pass, where Mn.e asks 240 nm.
+     - The own wide-line check, like the kit's deck, separated the layer from its wide part,
+       which skips two wide lines that face each other: two 2 um Metal5 lines 220 nm apart
+       passed, where Mn.e asks 240 nm.
      - minor
-     - None yet. No drawn cell has two wide lines side by side (the MIM plus pad keeps Mn.e
-       from its plate).
-     - tests/test_rules.py (test_wide_spacing_between_two_wide_lines), a listed miss that is
-       expected to fail; pending row nousel:miss:wide_pair_spacing.
+     - The space between the wide parts is checked on its own as well. The MIM's plus pad keeps
+       exactly Mn.e from its plate and passes, and no other drawn layout has two wide lines
+       side by side.
+     - tests/test_rules.py (test_wide_spacing_between_two_wide_lines, 235 nm fails and 240 nm
+       passes); ``make test`` runs the check on every built layout.
    * - N23
      - The kit has no model of a plain n-well to substrate junction. ddnwpsub, the nearest,
        models an n-well over nBuLay, and it adds a fixed corner term of about 5.6 fF to every

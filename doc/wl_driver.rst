@@ -121,7 +121,8 @@ Boosted load
 ------------
 
 The hand figure of the boost, nousel/analysis/boost.py, sums Cvppn from the extracted driver,
-the extracted cells and the well element. A wiring capacitor counts where it joins a following
+the extracted cells and the well element of the .ci/run of commit 4962d22
+(tests/cases/wordline/boost_tt.toml, written by ``python -m nousel.analysis.boost case``). A wiring capacitor counts where it joins a following
 net to one that stays put, gates and junctions are estimated from the kit's PSP constants, and
 the wiring from the boosted nets to kick adds to Cb.
 
@@ -183,8 +184,8 @@ sized with it.
 Results
 -------
 
-Run: ``signoff run signoff/sram8t.toml`` in a clone of commit RUN_COMMIT, bench wordline on the
-extracted driver and cells with the well element.
+The figures below come from the .ci/run of commit 4962d22 (``signoff run signoff/sram8t.toml``,
+signoff 1.6c), bench wordline on the extracted driver and cells with the well element.
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +243,7 @@ Without the well element
 
 With the include of the well element removed from the bench, the same driver and Cb give the
 levels below (``signoff sim`` of the bench wordline at the five corners, in a scratch copy of
-the same tree). This is what a check on the extraction alone would report, and a Cb trimmed to
+the working tree that became commit 4962d22). This is what a check on the extraction alone would report, and a Cb trimmed to
 1.3 VDD on it would be smaller than the one drawn and leave the wordline short of 1.3 VDD on
 silicon.
 

@@ -563,9 +563,10 @@ def test_kit_deck_flags_the_same_cases(tmp_path):
     assert kit == expected
 
 
-# listed miss, design review N22: two wide lines side by side are not judged against each other
-@pytest.mark.xfail(strict=True, reason="listed miss N22: a wide line beside another wide line is not judged")
-def test_wide_spacing_between_two_wide_lines(tmp_path):
-    shapes = line_pair("Metal5", 2000, 220, 5000, 10000, neighbour=2000)
+@pytest.mark.parametrize("space, fails", [(235, True), (240, False)])
+def test_wide_spacing_between_two_wide_lines(tmp_path, space, fails):
+    shapes = line_pair("Metal5", 2000, space, 5000, 10000, neighbour=2000)
     result = check("wide_spacing", write(tmp_path / "wide.gds", shapes))
-    assert [(violation.rule, violation.layer) for violation in result.violations] == [("Mn.e", "Metal5")]
+    assert [(violation.rule, violation.layer) for violation in result.violations] == (
+        [("Mn.e", "Metal5")] if fails else [])
+    assert result.value["Mn.e", "Metal5"] == space

@@ -20,8 +20,12 @@ class Finding:
 
 def separation(metal, wide, distance, run):
     # as the kit deck does it: the space from any edge of the layer to the wide part,
-    # counted only where the two edges project onto each other over more than the run
-    return metal.separation_check(wide, distance, False, db.Region.Euclidian, None, run + 1, None)
+    # counted only where the two edges project onto each other over more than the run.
+    # That check skips a pair of wide lines, whose shapes lie on both layers, so the space
+    # between two wide lines is checked on its own.
+    pairs = metal.separation_check(wide, distance, False, db.Region.Euclidian, None, run + 1, None)
+    pairs += wide.isolated_check(distance, False, db.Region.Euclidian, None, run + 1, None)
+    return pairs
 
 
 def measure(top, limit, layer, metal):

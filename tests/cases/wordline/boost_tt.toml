@@ -1,5 +1,5 @@
 # written by python -m nousel.analysis.boost case
-run = "signoff sim of benches/wordline.sp at tt in a scratch copy of the working tree of 2026-12-24"
+run = "the .ci/run of commit 4962d22 (signoff run of signoff/sram8t.toml, row vppn_peak at tt)"
 vdd = 0.6
 vppn_peak_v = 0.7938
 cb_ff = 78.912

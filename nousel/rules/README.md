@@ -20,7 +20,7 @@ The latch-up distance is taken from the farthest point of each N+ shape, so an N
 | Mn.f | Metal2 to Metal5 | 10 um | 10 um | 0.60 um | 5.17 Metal(n=2-5) |
 | TM2.bR | TopMetal2 | 5 um | 50 um | 5 um | 5.25 TopMetal2 |
 
-The wide part of a layer is found as in the kit deck, by sizing the layer down and up by half the width threshold, so a line exactly as wide as the threshold is not wide. A run counts when the two edges project onto each other over at least one database unit more than the run threshold. The kit deck exempts TopMetal2 over IND from TM2.bR, but the layer map has no IND layer, so every TopMetal2 line is checked.
+The wide part of a layer is found as in the kit deck, by sizing the layer down and up by half the width threshold, so a line exactly as wide as the threshold is not wide. A run counts when the two edges project onto each other over at least one database unit more than the run threshold. The kit deck's separation of the layer from its wide part skips two wide lines that face each other, so the space between wide lines is checked on its own as well, and this case is left out of the comparison with the deck below. The kit deck exempts TopMetal2 over IND from TM2.bR, but the layer map has no IND layer, so every TopMetal2 line is checked.
 
 ## Command
 
