@@ -42,12 +42,62 @@ Ports
 Timing
 ------
 
-boost must rise after the selected wl_en, and it must stay high until wl_en falls. The
-wordline bench raises boost 1 ns after wl_en, holds both for the 50 ns of the longest wordline
-pulse (the 50 ns of the read swing row) and lowers them together. The selected wordline then
-comes within 10 % of 1.3 VDD 4.98 ns after wl_en at SS -40 C, well inside a 10 ns write pulse.
-A later boost gives a level closer to the sequential figure below, and an earlier one a lower
-level, because the wordline then draws its charge from Cb instead of from VDD.
+boost must rise 0 to 3 ns after the selected wl_en, and it must stay high until wl_en falls.
+The wordline bench raises boost 1 ns after wl_en, holds both for the 50 ns of the longest
+wordline pulse (the 50 ns of the read swing row) and lowers them together. The selected
+wordline then comes within 10 % of 1.3 VDD 4.98 ns after wl_en at SS -40 C, well inside a 10 ns
+write pulse.
+
+An earlier boost gives a lower level, because the switch opens while the wordline still draws
+its charge, which then comes from Cb and not from VDD. A later boost gives a slightly higher
+level but a later one, and at 6 ns the 10 ns write pulse at SS -40 C ends only 8.6 % from the
+target. The table gives the distance from 1.3 VDD at the end of the 50 ns pulse and, in
+brackets, of the 10 ns write pulse, in % (``signoff sim`` of copies of the bench with boost
+moved, in a scratch copy of the tree of commit 55fceba).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - boost after wl_en
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - 0 ns
+     - 1.54 (1.49)
+     - 0.76 (0.71)
+     - 6.55 (3.62)
+     - 0.81 (0.66)
+     - 2.33 (2.31)
+   * - 1 ns (the bench)
+     - 1.71 (1.77)
+     - 2.85 (2.80)
+     - 2.44 (0.96)
+     - 1.71 (1.88)
+     - 1.26 (1.28)
+   * - 3 ns
+     - 2.71 (2.77)
+     - 3.05 (2.99)
+     - 1.93 (1.55)
+     - 2.40 (2.59)
+     - 2.75 (2.77)
+   * - 6 ns
+     - 2.78 (2.84)
+     - 3.71 (8.63)
+     - 1.68 (1.84)
+     - 2.46 (2.65)
+     - 2.90 (2.92)
+
+At 0 ns the level at TT is below the target (0.768 V) and at 3 ns above it (0.802 V), so the
+sign of the distance changes between them.
+
+After wl_en and boost fall, the kick pulls vppn down to 0.560 to 0.584 V before the switch
+brings it back within 5 mV of VDD, 4.6 ns after the falling edges at TT and 2.4 ns at FF 85 C
+(the .ci/run of commit 4962d22). At SS -40 C vppn is still falling, at 0.582 V, when the bench
+ends 8 ns after the edges, so its lowest level there is not measured. At the other corners the
+PMOS junctions on vdd inside the vppn well see at most 40 mV of forward bias.
 
 Circuit
 -------
