@@ -413,4 +413,13 @@ missing part.
        switch gate is driven faster than the kick.
      - Row wl_boost_write (at most 10 %, a project row, met at every corner) and the printed
        row wl_rise.
+   * - N25
+     - After an access vppn dips below VDD while kick falls, and at SS -40 C it comes back
+       within 5 mV of VDD only 15.4 ns after wl_en and boost fall, because the kick NMOS
+       discharges kick slowly. A boost within that time starts from a lower vppn.
+     - minor
+     - None in the driver yet. The tile's cycle must leave that time, or the kick NMOS must be
+       widened when the tile's timing is set.
+     - Bootstrapped wordline driver, Timing (a 120 ns run of the bench at SS -40 C). Not built
+       yet: the tile's pattern bench at SS -40 C, step 7 (nousel:bench:pattern).
 

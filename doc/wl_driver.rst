@@ -95,9 +95,13 @@ sign of the distance changes between them.
 
 After wl_en and boost fall, the kick pulls vppn down to 0.560 to 0.584 V before the switch
 brings it back within 5 mV of VDD, 4.6 ns after the falling edges at TT and 2.4 ns at FF 85 C
-(the .ci/run of commit 4962d22). At SS -40 C vppn is still falling, at 0.582 V, when the bench
-ends 8 ns after the edges, so its lowest level there is not measured. At the other corners the
-PMOS junctions on vdd inside the vppn well see at most 40 mV of forward bias.
+(the .ci/run of commit 4962d22). At SS -40 C the kick NMOS discharges kick slowly, and vppn is
+still falling, at 0.582 V, when the bench ends 8 ns after the edges. The same bench run for
+120 ns at SS -40 C (``signoff sim`` in a scratch copy of the tree of commit 12a1878) finds the
+lowest level, 0.581 V, 8.9 ns after the edges, and vppn back within 5 mV of VDD 15.4 ns after
+them. The PMOS junctions on vdd inside the vppn well therefore see at most 40 mV of forward
+bias, and the next access of the tile must not boost within about 15 ns of the last one at
+SS -40 C.
 
 Circuit
 -------
