@@ -45,8 +45,8 @@ Timing
 boost must rise 0 to 3 ns after the selected wl_en, and it must stay high until wl_en falls.
 The wordline bench raises boost 1 ns after wl_en, holds both for the 50 ns of the longest
 wordline pulse (the 50 ns of the read swing row) and lowers them together. The selected
-wordline then comes within 10 % of 1.3 VDD 4.98 ns after wl_en at SS -40 C, well inside a 10 ns
-write pulse.
+wordline then comes within 10 % of 1.3 VDD 4.98 ns after wl_en at SS -40 C (the .ci/run of
+commit 4962d22), well inside a 10 ns write pulse.
 
 An earlier boost gives a lower level, because the switch opens while the wordline still draws
 its charge, which then comes from Cb and not from VDD. A later boost gives a slightly higher
@@ -152,7 +152,9 @@ switch included, sits in an n-well on vppn.
 All gates are 0.13 um long. The first sizes (a 0.8 um driver PMOS and a four-stage kick chain
 of small inverters) took 8 ns from wl_en to a wordline at 0.9 VDD at SS -40 C, and the kick
 came 10 ns after boost, so the 10 ns write pulse ended unboosted. The row driver and the kick
-were therefore sized at SS -40 C, on a schematic driver with extracted cells as its load.
+were therefore sized at SS -40 C, on a schematic driver with extracted cells as its load. The
+times in the table above and in this paragraph come from that study, ngspice runs in a scratch
+folder that are not kept in the repository. The extracted figures are under Results.
 
 Boost capacitor
 ---------------
@@ -231,7 +233,8 @@ plain n-well to substrate junction. The nearest is ddnwpsub, the junction of an 
 nBuLay to the substrate that the kit's isolbox uses, with an area term, a perimeter term and a
 fixed corner term for each well. It is likely to overstate a plain n-well, mostly through its
 perimeter term. The four row-pair wells and the well of the switch strip are five polygons,
-163.8 um2 and 129.6 um of edge in all, about 100 fF at 0 V and 81 fF at 0.6 V. The element is a
+154.1 um2 and 130.0 um of edge in all in the build of commit 4962d22, 100 fF at 0 V and 80 fF at
+0.6 V by the hand formula of nousel/wells.py. The element is a
 bench element beside the extracted netlist, never part of the signed-off block, and Cb is
 sized with it.
 
@@ -336,6 +339,6 @@ target only by chance.
 Area
 ----
 
-The driver is 11.19 um wide. A row is 11.19 x 3.375 um (37.8 um2), and the two control strips
-under row 0 add 6.93 um of height, so the block is 395.8 um2 in signoff's figure (its bounding
-box), 49.5 um2 for each row.
+In the build of commit 4962d22 the driver is 11.19 um wide. A row is 11.19 x 3.375 um
+(37.8 um2), and the two control strips under row 0 add 6.93 um of height, so the block is 395.8 um2 in signoff's figure (its bounding
+box, in the .ci/run of commit 4962d22), 49.5 um2 for each row.

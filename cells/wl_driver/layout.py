@@ -114,6 +114,25 @@ def _vertical(cell, layer, x, y0, y1):
     cell.rect(layer, x - HALF_WIRE, min(y0, y1), x + HALF_WIRE, max(y0, y1))
 
 
+def _centres(lv):
+    return (lv.bar[0] + lv.bar[1]) // 2, (lv.line[0] + lv.line[1]) // 2
+
+
+def _join(strip, lv, source, sink):
+    """Metal2 from one stage's output on the drain line to the next stage's input on the bar."""
+    bar, line = _centres(lv)
+    _wire(strip, "Metal2", source.output[0], line, sink.input[0], line)
+    _vertical(strip, "Metal2", sink.input[0], bar - PAD_REACH, line + HALF_WIRE)
+
+
+def _stub(strip, lv, stage):
+    """Metal2 input pad of a stage out to the left edge, large enough for Mn.d."""
+    bar, _ = _centres(lv)
+    box = (0, bar - STUB // 2, stage.input[0] + HALF_WIRE, bar + STUB // 2)
+    strip.rect("Metal2", *box)
+    return box
+
+
 class Driver:
     """Placement of the row strips, the two control strips and the boost capacitor."""
 
@@ -143,12 +162,9 @@ class Driver:
         # rows
         row, lv, (inp, drv) = draw_strip("wl_driver_row", self.stages["row"], ("vss", "vppn"), width=self.width,
                                          well_right=self.well_right, height=pitch)
-        bar = (lv.bar[0] + lv.bar[1]) // 2
-        line = (lv.line[0] + lv.line[1]) // 2
-        en_stub = (0, bar - STUB // 2, inp.input[0] + HALF_WIRE, bar + STUB // 2)
-        row.rect("Metal2", *en_stub)
-        _wire(row, "Metal2", inp.output[0], line, drv.input[0], line)
-        _vertical(row, "Metal2", drv.input[0], bar - PAD_REACH, line + HALF_WIRE)
+        _, line = _centres(lv)
+        en_stub = _stub(row, lv, inp)
+        _join(row, lv, inp, drv)
         x_out = drv.output[0]
         _vertical(row, "Metal2", x_out, self.wl_y - PAD_REACH, line + PAD_REACH)
         row.place(via2, (x_out, self.wl_y))
@@ -166,10 +182,8 @@ class Driver:
         # switch strip on vppn, mirrored under row 0
         gate, glv, (sw_gate, switch) = draw_strip("wl_driver_switch", self.stages["gate"], ("vss", "vppn"),
                                                   width=self.width, well_right=self.well_right)
-        g_bar = (glv.bar[0] + glv.bar[1]) // 2
-        g_line = (glv.line[0] + glv.line[1]) // 2
-        _wire(gate, "Metal2", sw_gate.output[0], g_line, switch.input[0], g_line)
-        _vertical(gate, "Metal2", switch.input[0], g_bar - PAD_REACH, g_line + HALF_WIRE)
+        g_bar, g_line = _centres(glv)
+        _join(gate, glv, sw_gate, switch)
         _wire(gate, "Metal2", switch.output[0], g_line, self.x_vdd, g_line)
         cell.instance(gate, (0, 0), "MX")
         gate_bottom = -glv.height
@@ -177,12 +191,9 @@ class Driver:
         # boost strip on vdd, mirrored under the switch strip
         boost, blv, (bst, kick) = draw_strip("wl_driver_boost", self.stages["boost"], ("vss", "vdd"),
                                              width=self.width, well_right=self.x_vdd + 600)
-        b_bar = (blv.bar[0] + blv.bar[1]) // 2
-        b_line = (blv.line[0] + blv.line[1]) // 2
-        boost_stub = (0, b_bar - STUB // 2, bst.input[0] + HALF_WIRE, b_bar + STUB // 2)
-        boost.rect("Metal2", *boost_stub)
-        _wire(boost, "Metal2", bst.output[0], b_line, kick.input[0], b_line)
-        _vertical(boost, "Metal2", kick.input[0], b_bar - PAD_REACH, b_line + HALF_WIRE)
+        _, b_line = _centres(blv)
+        boost_stub = _stub(boost, blv, bst)
+        _join(boost, blv, bst, kick)
         boost_top = gate_bottom - CONTROL_GAP
         cell.instance(boost, (0, boost_top), "MX")
         bottom = boost_top - blv.height

@@ -461,14 +461,18 @@ def well_load(path, following, supply):
     return sum(junction_capacitance(area, perimeter, supply) for area, perimeter in wells) / FEMTO
 
 
-def read_sizes(path):
-    path = Path(path)
+def read_toml(path, what):
     try:
-        sizes = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except OSError as failure:
         raise BoostError(f"{path}: cannot read: {failure.strerror}") from None
-    except tomllib.TOMLDecodeError as failure:
-        raise BoostError(f"{path}: {failure}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as failure:
+        raise BoostError(f"{path}: not {what} ({failure})") from None
+
+
+def read_sizes(path):
+    path = Path(path)
+    sizes = read_toml(path, "a size table")
     try:
         rows, w, l = int(sizes["rows"]), float(sizes["cb"]["w"]), float(sizes["cb"]["l"])
     except (KeyError, TypeError, ValueError):
@@ -540,12 +544,7 @@ def _finite(value, name, path):
 
 def read_case(path):
     path = Path(path)
-    try:
-        case = tomllib.loads(path.read_text())
-    except OSError as failure:
-        raise BoostError(f"{path}: cannot read: {failure.strerror}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as failure:
-        raise BoostError(f"{path}: not a case ({failure})") from None
+    case = read_toml(path, "a case")
 
     expected = {"run", "vdd", "vppn_peak_v", "cb_ff", "kick_ff", "load_ff"}
     if set(case) != expected:
