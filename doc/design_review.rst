@@ -24,9 +24,12 @@ missing part.
      - serious
      - Every gate in the VN domain is driven by a cross-coupled level shifter whose low
        output is VN.
-     - Not built yet: cal bench with the other three groups at ground (row cal_settle), a VN
-       overshoot figure and the tile pattern at FF 85 C, in step 6 (CAL driver) and step 7
-       (tile). Pending: nousel:cell:cal_driver, nousel:bench:cal, nousel:bench:pattern.
+     - cal_driver drives every gate in the VN domain from a level shifter with a cut device
+       (Capacitive negative CAL driver, Circuit). The bench cal writes group 0 with the other
+       three groups at ground and prints cal_settle, the rise of vn after the kick (row
+       cal_vn_rise) and the largest forward bias of the isolated well (row cal_forward_bias),
+       CIRUN. tests/test_cal_driver.py checks that no NMOS on vn has a VDD-domain gate. Not
+       built yet: the tile pattern at FF 85 C, step 7 (nousel:bench:pattern).
    * - R2
      - With CAL at ground a 10 ns pulse does not write the cell at TT or SS -40 C, although
        the DC write margin with VPP alone is 203 mV.
@@ -38,7 +41,9 @@ missing part.
        write_pulse bench measures the extracted cell at all five corners in
        ``signoff run signoff/sram8t.toml`` (stretch row write_pulse), and
        tests/test_benches.py runs the deck alone. The extracted figure at SS -40 C is 84.4 mV
-       in the .ci/run of commit b6e9da5 and stays listed as nousel:unmet:write_pulse (N6).
+       in the .ci/run of commit b6e9da5 and stays listed as nousel:unmet:write_pulse (N6). The
+       bench write_pulse_cal repeats it with CAL at the level that cal_driver reaches at the
+       same corner (row write_pulse_cal, N28).
    * - R3
      - Magic's extraction for this kit gives no well capacitance, so a boost capacitor sized
        on the extracted netlist alone reaches only 1.15 VDD.
@@ -51,9 +56,11 @@ missing part.
        and the element's capacitance at 0 V and 0.6 V with a hand calculation from the model's
        constants. Without the element the bench reads the wordline 13 to 16 % above 1.3 VDD at
        four corners, in a scratch copy of the tree of commit 4962d22 (Bootstrapped wordline
-       driver, Without the well element). The isolated
-       well of the CAL driver is not built yet (step 6, nousel:cell:cal_driver,
-       nousel:bench:cal).
+       driver, Without the well element). CAL driver: the build writes the kit's isolbox for
+       the drawn isolated p-well and its n-well box (build/netlist/cal_driver_wells.spice),
+       the bench cal includes it and Cb is sized with it. tests/test_wells.py compares the
+       element's two junctions in ngspice with a hand calculation from the model constants and
+       tests/test_cal_driver.py the p-well area and perimeter with the drawn hole (N26).
    * - R4
      - The 8T NMOS row needs seven contacts in three diffusions, so a two-row 8T is 1.38
        times the 6T by width alone.
@@ -119,8 +126,8 @@ missing part.
      - Cvn counted one CAL line, although a group drives columns k and k+4.
      - minor
      - Cvn counts both lines and the isolated well; Cb budget about 0.5 pF.
-     - Not built yet: cal bench with two 8-cell CAL lines, step 6. Pending:
-       nousel:bench:cal.
+     - The bench cal loads every group with two CAL lines of eight extracted bitcell8t, and
+       the hand figure of vn counts both (tests/cases/cal/boost_tt.toml).
    * - R11
      - The extracted 16-cycle pattern at five corners may not fit 60 minutes of CI on 2
        cores.
@@ -160,8 +167,11 @@ missing part.
        VN.
      - serious
      - Cvn counts the shifters, and Cb is 0.6 pF or more, sized with them at the worst corner.
-     - Not built yet: cal bench (row cal_settle) and the hand figure of VN, step 6. Pending:
-       nousel:cell:cal_driver, nousel:bench:cal.
+     - Row cal_settle of the bench cal at the five corners (CIRUN) and
+       tests/test_calboost.py, which compares vn after the kick with -VDD x Cb / (Cb + Cvn),
+       Cvn summed from the extracted netlists and the isolbox element, at tt. Each shifter was
+       simulated at SS -40 C before the layout was drawn. Cvn came out at CVN_TOTAL, not 115
+       fF, and Cb is CB_VALUE (N26).
    * - R15
      - The WL budget left out the nodes that follow vppn, and at SS -40 C the boost came too
        late for a 10 ns write.
@@ -422,4 +432,34 @@ missing part.
        widened when the tile's timing is set.
      - Bootstrapped wordline driver, Timing (a 120 ns run of the bench at SS -40 C). Not built
        yet: the tile's pattern bench at SS -40 C, step 7 (nousel:bench:pattern).
-
+   * - N26
+     - The isolated p-well of the CAL driver is about half of Cvn (WELL_PART of CVN_TOTAL at tt),
+       four times the plan's 30 fF. The hole holding the 45 NMOS with their contacts and the
+       cross-coupled wiring is 23.2 by 4.5 um, and the kit's p-well junction is about 1 fF per
+       um2. With the first Cb of 0.83 pF the written CAL ended 15 % short of -0.9 VDD on the
+       extracted driver (a scratch run of the sequence).
+     - serious
+     - Cb fills the block over the logic (26.75 x 39.0 um, CB_VALUE), so the written CAL ends
+       within 6 %. The MIM is MIM_RATIO times the area of the 8x8 array. A smaller well needs
+       fewer or smaller shifters, which the next release may try.
+     - Row cal_settle (CIRUN) and tests/test_calboost.py (Capacitive negative CAL driver, Boost
+       and Cvn).
+   * - N27
+     - At 0.6 V and SS -40 C the logic of the CAL driver takes several ns per stage, so the
+       written CAL is within 10 % of -0.9 VDD only SS_SETUP after wr rises, and a read brings
+       CAL to VDD only READ_SETUP after rd, because Mread works against Mgnd until the level
+       shifter has released Mgnd. A first bench with a 10 ns read saw CAL at 0.17 V at its end.
+     - serious
+     - The write pulse starts 26 ns after wr (the bench's setup), reads last 30 ns in the
+       bench, Mread is 3 um, and the delay chain keeps the kick after the shifters at every
+       corner. An interlock that held Mread off until Mgnd's shifter had switched was tried
+       and dropped, because the shifter outputs of the idle groups follow vn during a write
+       and their wires added 21 fF to Cvn. The tile's timing table takes these times.
+     - Rows cal_setup, cal_read and cal_standby of the bench cal (CIRUN).
+   * - N28
+     - With CAL at the level that the real driver reaches, the 10 ns pulsed write still misses
+       100 mV at SS -40 C (SS_PULSE_CAL, against SS_PULSE with the ideal -0.9 VDD).
+     - serious
+     - None in the driver: the level is within 6 % of the ideal, and the miss comes from the
+       cell's slow resolution at SS -40 C (N6).
+     - Row write_pulse_cal (stretch), listed as nousel:unmet:write_pulse_cal.

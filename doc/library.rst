@@ -98,7 +98,7 @@ With the nBuLay removed from a copy of the layout, signoff's lvs reports exactly
 Strips
 ------
 
-The wordline driver is built from strips (nousel/strip.py). A strip is a row of CMOS stages
+The wordline and CAL drivers are built from strips (nousel/strip.py). A strip is a row of CMOS stages
 between a ptap rail at its bottom edge and an ntap rail at its top edge, so that strips can be
 stacked and mirrored like bitcell rows. A stage has PMOS fingers of one width and, under its
 first fingers, NMOS fingers of one width that share their gates. Sources run to the rails, and
@@ -123,6 +123,44 @@ pSD covers every PMOS diffusion of a strip, to leave no notch between stages.
      - M1.b of the source metal above the drain line, NW.c and NW.d between the diffusions
    * - ntap rail
      - pSD.i above the PMOS gates and pSD.d1 to the tap
+
+Besides inverters, a strip holds two-input nand and nor stages, one PMOS and one NMOS finger
+per input, each input with its own poly bar and pad. The second pad of a nand sits between its
+gates, over the PMOS drain, so the first gate keeps a wider contact space (Gat.b from that pad).
+The second pad of a nor sits over its last contact. The output via of a nand lies on its NMOS
+drain and that of a nor on its NMOS drain at the middle contact, so that every pad and the
+output of a stage lie at least a Metal2 pitch apart and a Metal2 wire can leave each of them
+straight down out of the strip. The internal node of a series pair keeps its contact, with
+Metal1 grown away from the bar until M1.d holds. Stages are placed ``stage_space`` apart (400 nm
+by default, 200 nm in the CAL driver) from a given ``start``.
+
+Channels
+--------
+
+nousel/route.py routes a horizontal channel between two strips, or between a strip and any row
+whose wires reach the channel's edge on Metal2. Every net gets one Metal3 track, drawn from its
+leftmost to its rightmost pin, and every pin a Metal2 stub from the channel edge to the track
+with a Via2. A pin may also be a Metal4 drop onto the track (a feedthrough across a strip), which
+gets a Via3. Tracks are assigned by the left-edge algorithm under the vertical constraints: a
+net with a pin on the top edge lies above every net with a bottom pin less than a Metal2 pitch
+away. Pins of one net closer than that pitch share one Via2 and a Metal2 bridge at the track. A
+cycle of constraints, two nets' pins on one edge closer than the pitch, a net with a single pin
+and a channel too low for its tracks all raise an error that names the nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - quantity
+     - value
+   * - pin pitch on Metal2 and Metal4
+     - 410 nm, Mn.a plus Mn.b and Vn.a plus Vn.b
+   * - track pitch
+     - 500 nm, so that two stub ends meeting at one x on adjacent tracks keep Mn.b
+   * - first track
+     - half a pitch inside the top edge
+   * - least track length
+     - 720 nm, for Mn.d
 
 Arrays
 ------

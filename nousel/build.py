@@ -4,10 +4,12 @@ from pathlib import Path
 from cells.arrays import layout as arrays
 from cells.bitcell6t import layout as bitcell6t
 from cells.bitcell8t import layout as bitcell8t
+from cells.cal_driver import circuit as cal_circuit
+from cells.cal_driver import layout as cal_driver
 from cells.primitives import layout as primitives
 from cells.wl_driver import layout as wl_driver
 from nousel.netlist import write_cell, write_table
-from nousel.wells import nwell_shapes, write_well_element
+from nousel.wells import isolated_well_shapes, nwell_shapes, write_isolbox_element, write_well_element
 
 BITCELLS = {"bitcell8t": bitcell8t, "bitcell6t": bitcell6t}
 
@@ -32,6 +34,12 @@ def build(out):
     wells = nwell_shapes(gds, "wl_driver", driver.well_probes)
     write_well_element(out / "netlist" / "wl_driver_wells.spice", "vppn", "vss", wells, name="nwell_vppn")
     print("built wl_driver")
+    write_table(cal_circuit.table(), out / "netlist")
+    gds = out / "gds" / "cal_driver.gds"
+    driver = cal_driver.build(gds)
+    shapes = isolated_well_shapes(gds, "cal_driver", driver.well_probe)
+    write_isolbox_element(out / "netlist" / "cal_driver_wells.spice", "vn", "vdd", "vss", shapes, name="isobox_vn")
+    print("built cal_driver")
 
 
 def main():

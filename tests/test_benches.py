@@ -189,17 +189,19 @@ REPORTED = {"swing": {"swing_mv"}}
 
 
 # benches of a block, with the cells that load it
-LOADS = {"wordline": {"bitcell8t"}}
+LOADS = {"wordline": {"bitcell8t"}, "cal": {"bitcell8t"}, "write_pulse_cal": {"cal_driver"}}
 
 
 @pytest.fixture(scope="session")
 def extracted_driver(extracted):
-    netlist = ROOT / "build" / "extracted" / "wl_driver.spice"
-    if not netlist.is_file():
-        environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-        subprocess.run(["signoff", "extract", "signoff/sram8t.toml", "wl_driver"], cwd=ROOT, env=environment,
-                       check=True)
-    return dict(extracted, wl_driver=netlist)
+    netlists = {}
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    for cell in ("wl_driver", "cal_driver"):
+        netlists[cell] = ROOT / "build" / "extracted" / f"{cell}.spice"
+        if not netlists[cell].is_file():
+            subprocess.run(["signoff", "extract", "signoff/sram8t.toml", cell], cwd=ROOT, env=environment,
+                           check=True)
+    return dict(extracted, **netlists)
 
 
 @pytest.mark.parametrize("listed", BENCHES_LISTED, ids=[listed["name"] for listed in BENCHES_LISTED])

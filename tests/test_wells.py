@@ -116,6 +116,115 @@ def test_element_matches_hand_figure(tmp_path, gds, volts):
     assert drawn == pytest.approx(hand, rel=0.01)
 
 
+# isolated box in a subcell placed at (1, 2) um, an NWell ring of four overlapping sides over an nBuLay (um)
+BOX = (0, 0, 10, 8)
+RING = ((0, 0, 10, 2), (0, 6, 10, 8), (0, 0, 2, 8), (8, 0, 10, 8))
+ASIDE = (20, 0, 25, 5)
+PART = (0, 0, 5, 8)
+HOLE_AREA = 6 * 4
+HOLE_PERIMETER = 2 * (6 + 4)
+BOX_AREA = 10 * 8
+BOX_PERIMETER = 2 * (10 + 8)
+
+IN_HOLE = (6000, 5000)
+ON_RING = (2000, 5000)
+OUTSIDE = (15000, 5000)
+
+# reverse biases of the p-well to its n-well and of the n-well to the substrate
+INNER_VOLTS = 1.7
+OUTER_VOLTS = 1.2
+
+
+def draw_isolated(path, buried=BOX):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    sub = layout.create_cell("box")
+    well = layout.layer(*gds_layer("NWell"))
+    for side in RING:
+        sub.shapes(well).insert(db.DBox(*side))
+    if buried:
+        sub.shapes(layout.layer(*gds_layer("nBuLay"))).insert(db.DBox(*buried))
+    top.insert(db.DCellInstArray(sub.cell_index(), db.DTrans(db.DVector(1, 2))))
+    layout.write(str(path))
+    return path
+
+
+def test_isolated_box_figures(tmp_path):
+    shapes = wells.isolated_well_shapes(draw_isolated(tmp_path / "box.gds"), "top", IN_HOLE)
+    assert shapes == ((HOLE_AREA, HOLE_PERIMETER), (BOX_AREA, BOX_PERIMETER))
+
+
+@pytest.mark.parametrize("buried, probe, message", [
+    (None, IN_HOLE, "cell top of .* has no nBuLay"),
+    (ASIDE, IN_HOLE, r"NWell hole at probe \(6000, 5000\) nm in cell top has no nBuLay under it"),
+    (PART, IN_HOLE, "lies only partly over nBuLay"),
+    (BOX, ON_RING, r"probe \(2000, 5000\) nm lies on NWell of cell top"),
+    (BOX, OUTSIDE, r"probe \(15000, 5000\) nm lies in no NWell hole of cell top"),
+])
+def test_isolated_box_faults(tmp_path, buried, probe, message):
+    with pytest.raises(ValueError, match=message):
+        wells.isolated_well_shapes(draw_isolated(tmp_path / "box.gds", buried), "top", probe)
+
+
+def test_isolated_box_files(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        wells.isolated_well_shapes(tmp_path / "absent.gds", "top", IN_HOLE)
+    (tmp_path / "text.gds").write_text("no layout")
+    with pytest.raises(ValueError, match="cannot be read as a layout"):
+        wells.isolated_well_shapes(tmp_path / "text.gds", "top", IN_HOLE)
+
+
+def test_isolbox_outside_the_kit():
+    shapes = ((HOLE_AREA, HOLE_PERIMETER), (BOX_AREA, BOX_PERIMETER))
+    with pytest.raises(ValueError, match="nokit_box is not a subcircuit of the kit models"):
+        wells.isolbox_element("vb", "viso", "vss", shapes, model="nokit_box")
+    with pytest.raises(ValueError, match="ddnwpsub has 2 ports"):
+        wells.isolbox_element("vb", "viso", "vss", shapes, model="ddnwpsub")
+
+
+# body and substrate swing in opposite phase around a still n-well, so each source carries one junction
+ISOLBOX_BENCH = """* isolbox element against the hand formula
+.lib {models}/cornerDIO.lib dio_tt
+.temp 27
+.include element.spice
+vbody vb 0 dc {body} ac 1
+viso viso 0 dc {isolation}
+vsub vss 0 dc 0 ac 1 180
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let inner = -imag(i(vbody)) / (2 * pi * 1meg)
+let outer = imag(i(vsub)) / (2 * pi * 1meg)
+print inner outer
+.endc
+.end
+"""
+
+
+def test_isolbox_matches_hand_figure(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    shapes = wells.isolated_well_shapes(draw_isolated(tmp_path / "box.gds"), "top", IN_HOLE)
+    text = wells.write_isolbox_element(tmp_path / "element.spice", "vb", "viso", "vss", shapes)
+    assert "Xisobox vb viso vss isolbox aw=24p pw=20u ab=80p pb=36u" in text
+    bench = ISOLBOX_BENCH.format(models=wells.models_folder().as_posix(), isolation=OUTER_VOLTS,
+                                 body=f"{OUTER_VOLTS - INNER_VOLTS:g}")
+    (tmp_path / "run.sp").write_text(bench)
+    shutil.copy(SPICEINIT, tmp_path / ".spiceinit")
+    log = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"), check=True).stdout
+    simulated = [1e15 * float(re.search(rf"^{junction}\s*=\s*(\S+)", log, re.MULTILINE).group(1))
+                 for junction in ("inner", "outer")]
+
+    # in fF, and a hand figure without its sidewall term must lie outside the tolerance
+    tolerance = 0.01
+    hand = [1e15 * value for value in wells.isolbox_capacitance(shapes, INNER_VOLTS, OUTER_VOLTS)]
+    assert simulated == pytest.approx(hand, rel=tolerance)
+    no_sidewall = [1e15 * wells.pwell_capacitance(HOLE_AREA, wells.PWELL_EDGE_OFFSET, INNER_VOLTS),
+                   1e15 * wells.junction_capacitance(BOX_AREA, 0, OUTER_VOLTS)]
+    assert all(abs(low / value - 1) > tolerance for low, value in zip(no_sidewall, hand))
+
+
 def test_command_line(tmp_path, gds):
     out = tmp_path / "vppn_well.spice"
     result = run_module("nousel.wells", gds, "top", "--probe", "9000,3000", "--probe", "3000,13000",

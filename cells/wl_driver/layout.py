@@ -5,19 +5,17 @@ from cells.bitcell8t import layout as bitcell8t
 from nousel.bitcell import snap
 from nousel.layout import CellLayout
 from nousel.netlist import Capacitor, Device, SizeTable, um
-from nousel.strip import Stage, core_width, draw_strip, levels
+from nousel.strip import (HALF_WIRE, PAD_REACH, RAIL_VIA, Stage, core_width, draw_strip, levels)
+from nousel.strip import centres as _centres
+from nousel.strip import join as _join
+from nousel.strip import vertical as _vertical
+from nousel.strip import wire as _wire
 from nousel.tech.rules import RuleError, check_grid, rule
 from nousel.templates import mim, via1, via2, via3, via4
 
 SIZES = Path(__file__).with_name("sizes.toml")
 NAME = "wl_driver"
 
-# M1 patch under a Via1 that lands on a tap rail
-RAIL_VIA = (-rule("V1.a") // 2 - rule("V1.c1"), -rule("V1.a") // 2 - rule("V1.c"),
-            rule("V1.a") // 2 + rule("V1.c1"), rule("V1.a") // 2 + rule("V1.c"))
-WIRE = rule("Mn.a")
-HALF_WIRE = WIRE // 2
-PAD_REACH = rule("V1.a") // 2 + rule("Mn.c1")
 CONTROL_GAP = 800
 TAB = 1000
 STACK = 380
@@ -103,26 +101,6 @@ def _row_pitch():
     cell, (width, height) = bitcell8t.draw(labels=False)
     wl = next(box for net, layer, box in cell.ports if net == "wl")
     return height, (wl[1] + wl[3]) // 2
-
-
-def _wire(cell, layer, x0, y0, x1, y1):
-    cell.rect(layer, min(x0, x1) - HALF_WIRE, min(y0, y1) - HALF_WIRE, max(x0, x1) + HALF_WIRE,
-              max(y0, y1) + HALF_WIRE)
-
-
-def _vertical(cell, layer, x, y0, y1):
-    cell.rect(layer, x - HALF_WIRE, min(y0, y1), x + HALF_WIRE, max(y0, y1))
-
-
-def _centres(lv):
-    return (lv.bar[0] + lv.bar[1]) // 2, (lv.line[0] + lv.line[1]) // 2
-
-
-def _join(strip, lv, source, sink):
-    """Metal2 from one stage's output on the drain line to the next stage's input on the bar."""
-    bar, line = _centres(lv)
-    _wire(strip, "Metal2", source.output[0], line, sink.input[0], line)
-    _vertical(strip, "Metal2", sink.input[0], bar - PAD_REACH, line + HALF_WIRE)
 
 
 def _stub(strip, lv, stage):

@@ -366,14 +366,15 @@ def _transistor_on(transistor, high):
     return transistor.gate not in high and any(ends)
 
 
-def boosted_load(netlist, following, high=(), kick=None, supply=0.6, folder=None):
+def boosted_load(netlist, following, high=(), kick=None, supply=0.6, folder=None, rising=True):
     """Capacitance in fF that the boost must charge, from a netlist of read_netlist.
 
-    Nets in FOLLOWING move with the boost and start from SUPPLY. Nets in HIGH hold SUPPLY and
-    every other net holds 0 V; these levels set the transistors on or off and the junction bias.
+    Nets in FOLLOWING move with the boost and start from SUPPLY, or from 0 V when RISING is false. Nets in
+    HIGH hold SUPPLY and every other net holds 0 V; these levels set the transistors on or off and the
+    junction bias.
     """
     following, high = set(following), set(high)
-    level_high = following | high
+    level_high = (following if rising else set()) | high
     folder = models_folder() if folder is None else folder
     parts = {field.name: 0.0 for field in fields(Load)}
 
