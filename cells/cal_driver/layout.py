@@ -5,7 +5,7 @@ from cells.cal_driver.circuit import NAME, SIZES, load
 from nousel.bitcell import CONTACT, HALF, M1_END, PAD, RAIL, snap
 from nousel.layout import CellLayout
 from nousel.route import Pin, channel_height, route
-from nousel.strip import (HALF_WIRE, MARGIN, RAIL_VIA, Stage, centres, draw_strip, join, nand, nor, vertical,
+from nousel.strip import (HALF_WIRE, MARGIN, RAIL_VIA, Stage, draw_strip, join, nand, nor, vertical,
                           wire)
 from nousel.templates import (STRIP, geometry_of, isolated_well, isolation_reach, mim, nmos_row, ntap, pmos_row,
                               poly_contact, ptap_ring, via1, via2, via3, via4)

@@ -481,13 +481,14 @@ def read_sizes(path):
     return rows, w, l
 
 
-def check_mim(netlist, w, l, following, kick):
+def check_mim(netlist, w, l, following, kick, boosted="vppn"):
     mims = [mim for mim in netlist.mims if {mim.plus, mim.minus} & following]
     if len(mims) != 1:
         raise BoostError(f"expected one {BOOST_CAPACITOR} on the following nets, found {len(mims)}")
     mim = mims[0]
-    if {mim.plus, mim.minus} != {"vppn", kick}:
-        raise BoostError(f"{mim.name} lies between {mim.plus} and {mim.minus}, not between vppn and {kick}")
+    if (mim.plus, mim.minus) != (boosted, kick):
+        raise BoostError(f"{mim.name} has plus on {mim.plus} and minus on {mim.minus}, not plus on {boosted} and "
+                         f"minus on {kick}")
     if not (math.isclose(mim.w * 1e6, w, abs_tol=1e-6) and math.isclose(mim.l * 1e6, l, abs_tol=1e-6)):
         raise BoostError(f"{mim.name} is {mim.w * 1e6:g} by {mim.l * 1e6:g} um, the size table gives "
                          f"{w:g} by {l:g} um")
@@ -520,20 +521,20 @@ def make_case(extracted, cell_netlist, wells, sizes, vppn, vdd, run, selected=3,
             "kick_ff": driver_load.kick + cell_load.kick, "load_ff": load}
 
 
-def format_case(case):
+def format_case(case, level="vppn_peak_v", parts=LOAD_PARTS, written_by=WRITTEN_BY):
     run = case["run"].replace("\\", "\\\\").replace('"', '\\"')
     lines = [
-        WRITTEN_BY,
+        written_by,
         f'run = "{run}"',
         f"vdd = {case['vdd']:.6g}",
-        f"vppn_peak_v = {case['vppn_peak_v']:.6g}",
+        f"{level} = {case[level]:.6g}",
         f"cb_ff = {case['cb_ff']:.6g}",
         "# wiring from the boosted nets to kick, which adds to cb",
         f"kick_ff = {case['kick_ff']:.6g}",
         "",
         "[load_ff]",
     ]
-    lines += [f"{part} = {case['load_ff'][part]:.6g}" for part in LOAD_PARTS]
+    lines += [f"{part} = {case['load_ff'][part]:.6g}" for part in parts]
     return "\n".join(lines) + "\n"
 
 
@@ -543,27 +544,29 @@ def _finite(value, name, path):
     return float(value)
 
 
-def read_case(path):
+def read_case(path, level="vppn_peak_v", parts=LOAD_PARTS):
     path = Path(path)
     case = read_toml(path, "a case")
 
-    expected = {"run", "vdd", "vppn_peak_v", "cb_ff", "kick_ff", "load_ff"}
+    expected = {"run", "vdd", level, "cb_ff", "kick_ff", "load_ff"}
     if set(case) != expected:
         missing, unknown = sorted(expected - set(case)), sorted(set(case) - expected)
         raise BoostError(f"{path}: missing {missing or 'nothing'}, unknown {unknown or 'nothing'}")
     if not isinstance(case["run"], str) or not case["run"].strip():
         raise BoostError(f"{path}: run must name the simulation")
     load = case["load_ff"]
-    if not isinstance(load, dict) or set(load) != set(LOAD_PARTS):
-        raise BoostError(f"{path}: load_ff must hold exactly {', '.join(LOAD_PARTS)}")
-    for name in ("vdd", "vppn_peak_v", "cb_ff", "kick_ff"):
+    if not isinstance(load, dict) or set(load) != set(parts):
+        raise BoostError(f"{path}: load_ff must hold exactly {', '.join(parts)}")
+    for name in ("vdd", level, "cb_ff", "kick_ff"):
         case[name] = _finite(case[name], name, path)
-    for part in LOAD_PARTS:
+    for part in parts:
         load[part] = _finite(load[part], f"load_ff.{part}", path)
         if load[part] < 0:
             raise BoostError(f"{path}: load_ff.{part} is negative")
     if case["vdd"] <= 0 or case["cb_ff"] <= 0 or case["kick_ff"] < 0:
         raise BoostError(f"{path}: vdd and cb_ff must be positive and kick_ff not negative")
+    if sum(load.values()) <= 0:
+        raise BoostError(f"{path}: load_ff adds up to no load")
     return case
 
 

@@ -1,6 +1,4 @@
-import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,6 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from nousel.analysis import snm
+from nousel.analysis.options import data_file, nanoseconds
+from nousel.analysis.options import parser as options_parser
 from nousel.analysis.wordline import window
 
 DATA = "cal.txt"
@@ -58,30 +58,14 @@ def line(group):
 COLUMNS = [*map(line, range(GROUPS)), BODY, KICK, WRITE, READ, SUPPLY]
 
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        usage = " ".join(self.format_usage().split()[1:])
-        raise CalError(f"{message} (usage: {usage})")
-
-
-def _nanoseconds(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a time in ns") from None
-    if not math.isfinite(value):
-        raise argparse.ArgumentTypeError(f"{text!r} is not a time in ns")
-    return value
-
-
 def parse_arguments(arguments):
-    parser = _Parser(prog="python -m nousel.analysis.cal")
-    parser.add_argument("--read-start", type=_nanoseconds, required=True, help="rise of rd, in ns")
-    parser.add_argument("--read-length", type=_nanoseconds, required=True, help="length of the read, in ns")
-    parser.add_argument("--write-start", type=_nanoseconds, required=True, help="rise of wr, in ns")
-    parser.add_argument("--setup", type=_nanoseconds, required=True,
+    parser = options_parser("python -m nousel.analysis.cal", CalError)
+    parser.add_argument("--read-start", type=nanoseconds, required=True, help="rise of rd, in ns")
+    parser.add_argument("--read-length", type=nanoseconds, required=True, help="length of the read, in ns")
+    parser.add_argument("--write-start", type=nanoseconds, required=True, help="rise of wr, in ns")
+    parser.add_argument("--setup", type=nanoseconds, required=True,
                         help="from the rise of wr to the start of the write pulse, in ns")
-    parser.add_argument("--pulse", type=_nanoseconds, required=True, help="length of the write pulse, in ns")
+    parser.add_argument("--pulse", type=nanoseconds, required=True, help="length of the write pulse, in ns")
     parser.add_argument("--data", type=Path, help=f"default $SIGNOFF_DIR/{DATA}")
     options = parser.parse_args(arguments)
 
@@ -91,11 +75,7 @@ def parse_arguments(arguments):
     for name in ("read_length", "setup", "pulse"):
         if getattr(options, name) <= 0:
             raise CalError(f"--{name.replace('_', '-')} of {getattr(options, name):g} ns must be longer than 0")
-    if options.data is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise CalError("SIGNOFF_DIR is not set and no --data was given")
-        options.data = Path(folder) / DATA
+    options.data = data_file(options.data, DATA, CalError)
     return options
 
 

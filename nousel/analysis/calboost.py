@@ -4,7 +4,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from nousel.analysis.boost import (BOOST_CAPACITOR, FEMTO, BoostError, boosted_load, logical_lines, read_netlist,
+from nousel.analysis import boost
+from nousel.analysis.boost import (FEMTO, BoostError, boosted_load, check_mim, logical_lines, read_netlist,
                                    read_toml, require_nets, spice_number)
 from nousel.templates.mim import mim_capacitance
 from nousel.wells import isolbox_capacitance
@@ -107,19 +108,6 @@ def read_sizes(path):
     return groups, w, l
 
 
-def check_mim(netlist, w, l, following, kick):
-    mims = [mim for mim in netlist.mims if {mim.plus, mim.minus} & following]
-    if len(mims) != 1:
-        raise BoostError(f"expected one {BOOST_CAPACITOR} on the following nets, found {len(mims)}")
-    mim = mims[0]
-    if (mim.plus, mim.minus) != ("vn", kick):
-        raise BoostError(f"{mim.name} has plus on {mim.plus} and minus on {mim.minus}, not plus on vn and "
-                         f"minus on {kick}")
-    if not (math.isclose(mim.w * 1e6, w, abs_tol=1e-6) and math.isclose(mim.l * 1e6, l, abs_tol=1e-6)):
-        raise BoostError(f"{mim.name} is {mim.w * 1e6:g} by {mim.l * 1e6:g} um, the size table gives "
-                         f"{w:g} by {l:g} um")
-
-
 # case
 
 def make_case(extracted, cell_netlist, wells, sizes, vn, vdd, run, selected=0, cells=16, kick="kick"):
@@ -130,7 +118,7 @@ def make_case(extracted, cell_netlist, wells, sizes, vn, vdd, run, selected=0, c
 
     driver = read_netlist(extracted)
     require_nets(driver, following | high | {kick}, extracted)
-    check_mim(driver, w, l, following, kick)
+    check_mim(driver, w, l, following, kick, boosted="vn")
     driver_load = boosted_load(driver, following, high, kick=kick, supply=vdd, rising=False)
     cell_loads = cell_load(read_netlist(cell_netlist), cell_netlist, cells, vdd)
 
@@ -148,52 +136,11 @@ def make_case(extracted, cell_netlist, wells, sizes, vn, vdd, run, selected=0, c
 
 
 def format_case(case):
-    run = case["run"].replace("\\", "\\\\").replace('"', '\\"')
-    lines = [
-        WRITTEN_BY,
-        f'run = "{run}"',
-        f"vdd = {case['vdd']:.6g}",
-        f"vn_v = {case['vn_v']:.6g}",
-        f"cb_ff = {case['cb_ff']:.6g}",
-        "# wiring from the following nets to kick, which adds to cb",
-        f"kick_ff = {case['kick_ff']:.6g}",
-        "",
-        "[load_ff]",
-    ]
-    lines += [f"{part} = {case['load_ff'][part]:.6g}" for part in LOAD_PARTS]
-    return "\n".join(lines) + "\n"
-
-
-def _finite(value, name, path):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise BoostError(f"{path}: {name} = {value!r} is not a finite number")
-    return float(value)
+    return boost.format_case(case, "vn_v", LOAD_PARTS, WRITTEN_BY)
 
 
 def read_case(path):
-    path = Path(path)
-    case = read_toml(path, "a case")
-
-    expected = {"run", "vdd", "vn_v", "cb_ff", "kick_ff", "load_ff"}
-    if set(case) != expected:
-        missing, unknown = sorted(expected - set(case)), sorted(set(case) - expected)
-        raise BoostError(f"{path}: missing {missing or 'nothing'}, unknown {unknown or 'nothing'}")
-    if not isinstance(case["run"], str) or not case["run"].strip():
-        raise BoostError(f"{path}: run must name the simulation")
-    load = case["load_ff"]
-    if not isinstance(load, dict) or set(load) != set(LOAD_PARTS):
-        raise BoostError(f"{path}: load_ff must hold exactly {', '.join(LOAD_PARTS)}")
-    for name in ("vdd", "vn_v", "cb_ff", "kick_ff"):
-        case[name] = _finite(case[name], name, path)
-    for part in LOAD_PARTS:
-        load[part] = _finite(load[part], f"load_ff.{part}", path)
-        if load[part] < 0:
-            raise BoostError(f"{path}: load_ff.{part} is negative")
-    if case["vdd"] <= 0 or case["cb_ff"] <= 0 or case["kick_ff"] < 0:
-        raise BoostError(f"{path}: vdd and cb_ff must be positive and kick_ff not negative")
-    if sum(load.values()) <= 0:
-        raise BoostError(f"{path}: load_ff adds up to no load")
-    return case
+    return boost.read_case(path, "vn_v", LOAD_PARTS)
 
 
 @dataclass(frozen=True)

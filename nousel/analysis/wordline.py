@@ -1,6 +1,4 @@
-import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,6 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from nousel.analysis import snm
+from nousel.analysis.options import data_file, nanoseconds
+from nousel.analysis.options import parser as options_parser
 
 DATA = "wordline.txt"
 ROWS = 8
@@ -40,28 +40,12 @@ def row(index):
     return f"v(wl{index})"
 
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        usage = " ".join(self.format_usage().split()[1:])
-        raise WordlineError(f"{message} (usage: {usage})")
-
-
-def _nanoseconds(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a time in ns") from None
-    if not math.isfinite(value):
-        raise argparse.ArgumentTypeError(f"{text!r} is not a time in ns")
-    return value
-
-
 def parse_arguments(arguments):
-    parser = _Parser(prog="python -m nousel.analysis.wordline")
+    parser = options_parser("python -m nousel.analysis.wordline", WordlineError)
     parser.add_argument("--selected", type=int, required=True, help="row whose wl_en rises")
-    parser.add_argument("--enable", type=_nanoseconds, required=True, help="rise of wl_en, in ns")
-    parser.add_argument("--write", type=_nanoseconds, required=True, help="length of the write pulse, in ns")
-    parser.add_argument("--pulse", type=_nanoseconds, required=True, help="length of the longest pulse, in ns")
+    parser.add_argument("--enable", type=nanoseconds, required=True, help="rise of wl_en, in ns")
+    parser.add_argument("--write", type=nanoseconds, required=True, help="length of the write pulse, in ns")
+    parser.add_argument("--pulse", type=nanoseconds, required=True, help="length of the longest pulse, in ns")
     parser.add_argument("--data", type=Path, help=f"default $SIGNOFF_DIR/{DATA}")
     options = parser.parse_args(arguments)
 
@@ -75,11 +59,7 @@ def parse_arguments(arguments):
     if options.write > options.pulse:
         raise WordlineError(f"the write pulse of {options.write:g} ns is longer than the longest pulse "
                             f"of {options.pulse:g} ns")
-    if options.data is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise WordlineError("SIGNOFF_DIR is not set and no --data was given")
-        options.data = Path(folder) / DATA
+    options.data = data_file(options.data, DATA, WordlineError)
     return options
 
 

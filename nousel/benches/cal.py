@@ -1,6 +1,7 @@
-import argparse
 import sys
 from pathlib import Path
+
+from nousel.benches import replace_block, write_or_check
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 DECKS = (BENCHES / "cal.sp", BENCHES / "write_pulse_cal.sp")
@@ -31,39 +32,11 @@ def loads():
 
 
 def render(text):
-    lines = text.splitlines()
-    if MARK in lines and END in lines:
-        start, stop = lines.index(MARK), lines.index(END)
-        if start < stop:
-            lines[start:stop + 1] = ["LOADS"]
-    if lines.count("LOADS") != 1:
-        raise ValueError("the deck has no single LOADS line or block of cell loads")
-    index = lines.index("LOADS")
-    lines[index:index + 1] = loads()
-    return "\n".join(lines) + "\n"
+    return replace_block(text, MARK, END, loads())
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m nousel.benches.cal")
-    parser.add_argument("--check", action="store_true", help="fail if a deck differs from what would be written")
-    args = parser.parse_args(arguments)
-
-    status = 0
-    for deck in DECKS:
-        try:
-            text = deck.read_text()
-            new = render(text)
-        except (OSError, ValueError) as error:
-            print(f"cal: {deck}: {error}", file=sys.stderr)
-            status = 1
-            continue
-        if args.check:
-            if new != text:
-                print(f"cal: {deck} is not as written by nousel.benches.cal", file=sys.stderr)
-                status = 1
-        else:
-            deck.write_text(new)
-    return status
+    return write_or_check(DECKS, render, "nousel.benches.cal", arguments)
 
 
 if __name__ == "__main__":

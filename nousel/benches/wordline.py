@@ -1,6 +1,7 @@
-import argparse
 import sys
 from pathlib import Path
+
+from nousel.benches import replace_block, write_or_check
 
 DECK = Path(__file__).resolve().parents[2] / "benches" / "wordline.sp"
 MARK = "* cell loads, written by python -m nousel.benches.wordline"
@@ -24,30 +25,11 @@ def loads():
 
 
 def render(text):
-    lines = text.splitlines()
-    if MARK in lines:
-        start, stop = lines.index(MARK), lines.index(END)
-        lines[start:stop + 1] = ["LOADS"]
-    if lines.count("LOADS") != 1:
-        raise ValueError("the deck has no single LOADS line or block of cell loads")
-    index = lines.index("LOADS")
-    lines[index:index + 1] = loads()
-    return "\n".join(lines) + "\n"
+    return replace_block(text, MARK, END, loads())
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m nousel.benches.wordline")
-    parser.add_argument("--check", action="store_true", help="fail if the deck differs from what would be written")
-    args = parser.parse_args(arguments)
-    text = DECK.read_text()
-    new = render(text)
-    if args.check:
-        if new != text:
-            print(f"{DECK} is not as written by nousel.benches.wordline", file=sys.stderr)
-            return 1
-        return 0
-    DECK.write_text(new)
-    return 0
+    return write_or_check([DECK], render, "nousel.benches.wordline", arguments)
 
 
 if __name__ == "__main__":
