@@ -70,9 +70,10 @@ The phase a = wr or d switches the level shifters, and the kick k = wr and d fol
 tapered chain of four inverters. When wr rises, the shifters switch at once and the kick waits
 for d and its chain. When wr falls, the kick returns at once and the shifters wait for d. The
 chain was sized so that the kick follows the shifters at every corner. Its relative delay is
-largest at SS -40 C, and the closest corner is FF 85 C (a scratch run of the sequence on the
-extracted driver gave 0.51 ns from the ground gate of the written group falling through
-VDD/2 to kick falling through 0.5 V).
+largest at SS -40 C, and the closest corner is FF 85 C. A scratch ngspice deck of a write alone,
+run on the extracted driver and cells of the .ci/run of commit f4cee6b, gives 0.51 ns there
+from the ground gate of the written group falling through VDD/2 to kick falling through 0.5 V,
+and 6.7 ns at SS -40 C.
 
 Timing
 ------
@@ -90,14 +91,23 @@ until the delayed phase has fallen.
      - value
    * - write setup (wr rising to the start of the wordline pulse)
      - 26 ns, the bench's setup, set by SS -40 C
-   * - hold of col_en after wr falls
-     - until the delay chain has fallen, CAL_HOLD
-   * - read setup (rd rising to CAL within 10 % of VDD)
-     - READ_SETUP
-   * - recovery after a read (CAL back at ground)
-     - READ_RECOVERY
+   * - hold of col_en after wr falls (kick back at VDD)
+     - 7.1 ns
+   * - recovery after a write (Msel of the group off again), before the next wr
+     - 39.2 ns
+   * - read setup (rd rising to CAL at 0.9 VDD)
+     - 15.4 ns
+   * - recovery after a read (rd falling to CAL below 60 mV)
+     - 20.1 ns
 
-FIGURE_RUN
+The write setup is the bench's, and the bench measures 22.6 ns from wr to the written CAL in its
+band at SS -40 C (row cal_setup, the .ci/run of commit f4cee6b, with every corner under Figures). The other
+values are SS -40 C figures of two scratch ngspice decks, one with a read alone and one with a
+write alone, run on the extracted driver and cells of the same run. At TT they are 9.0 ns after
+a write, 3.5 ns for the read setup and 5.3 ns after a read, and at FF 85 C 3.7, 1.5 and 2.4 ns.
+The bench cal starts its write 18 ns after its read ends, which leaves CAL at 206 mV when wr
+rises at SS -40 C (row cal_standby). Msel then shares that charge with vn before the kick, and
+the write still ends 4.8 % from -0.9 VDD there.
 
 Circuit
 -------
@@ -184,7 +194,43 @@ vn reaches -VDD x Cb / (Cb + Cvn) after the kick. nousel/analysis/calboost.py su
 extracted netlists of the driver and the cells and from the isolbox element, and
 tests/test_calboost.py compares the level with the simulated one (tests/cases/cal/boost_tt.toml).
 
-CVN_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - part of Cvn at tt
+     - fF
+     - share
+   * - isolated p-well (isolbox, dpwdnw)
+     - 135.2
+     - 51.6 %
+   * - driver wiring
+     - 43.5
+     - 16.6 %
+   * - cell wiring (two CAL lines)
+     - 27.7
+     - 10.6 %
+   * - driver gate overlaps
+     - 22.4
+     - 8.6 %
+   * - driver junctions
+     - 13.7
+     - 5.2 %
+   * - cell gates (32 pass gates)
+     - 12.4
+     - 4.7 %
+   * - driver channels
+     - 7.2
+     - 2.7 %
+   * - Cvn
+     - 262.1
+     -
+   * - Cb (with 8.9 fF of wiring to kick)
+     - 1570.1
+     -
+
+The hand figure gives vn = -0.5146 V against -0.5134 V simulated (row cal_level at tt, the
+written CAL at the end of the pulse, the .ci/run of commit f4cee6b), a loss 1.4 % larger than the hand loss.
 
 The isolated p-well is half of Cvn. Its hole is 23.2 by 4.5 um, because 45 NMOS with their
 contacts and the cross-coupled wiring need it, and the kit's p-well junction (dpwdnw of the
@@ -192,14 +238,105 @@ isolbox) is about 1 fF per um2, so the well is four times the plan's 30 fF (desi
 N26). Cb was therefore made as large as the block allows, and the written CAL still ends within
 6 % of -0.9 VDD.
 
-MIM_AREA
+The MIM of Cb is 26.75 by 39.0 um, 1043 um2, 1.81 times the 577 um2 that the 8x8 array
+covers on the placer's pitch (21.36 by 27.0 um). The whole block is 1234.6 um2 (signoff's
+figure, the .ci/run of commit f4cee6b).
 
 Figures
 -------
 
-FIGURES_TABLE
+The figures below come from the bench cal on the extracted driver and cells with the isolbox
+element, the .ci/run of commit f4cee6b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - settle error, % (cal_settle)
+     - 5.01
+     - 4.83
+     - 5.38
+     - 5.02
+     - 4.98
+   * - written CAL, V (cal_level)
+     - -0.513
+     - -0.515
+     - -0.511
+     - -0.513
+     - -0.513
+   * - wr to CAL in band, ns (cal_setup)
+     - 5.49
+     - 22.60
+     - 2.40
+     - 6.00
+     - 5.78
+   * - kick to CAL in band, ns (cal_kick_settle)
+     - 0.37
+     - 0.96
+     - 0.27
+     - 0.43
+     - 0.34
+   * - largest unwritten CAL, mV (cal_unwritten)
+     - 36.9
+     - 34.9
+     - 36.6
+     - 37.4
+     - 34.5
+   * - vn after the kick returns, mV (cal_vn_rise)
+     - 10.9
+     - 9.7
+     - 13.0
+     - 10.2
+     - 11.2
+   * - largest forward bias, mV (cal_forward_bias)
+     - 38.8
+     - 36.3
+     - 62.5
+     - 55.8
+     - 26.6
+   * - CAL at the end of the read, V (cal_read)
+     - 0.600
+     - 0.600
+     - 0.600
+     - 0.600
+     - 0.600
+
+The forward bias is that of the p-well (vn) to vss and to the four CAL lines. The internal nodes
+of the shifters are not probed. The largest values come just before the kick, when kick rises
+by a few tens of mV as its predriver switches and lifts vn with it while the clamp is already
+off.
 
 write_pulse_cal repeats the 10 ns pulsed write of the cell with CAL at the level that the driver
 reaches at the same corner, in place of the ideal -0.9 VDD of write_pulse.
 
-WRITE_PULSE_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - margin, mV
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - CAL at -0.9 VDD (write_pulse)
+     - 323.4
+     - 84.4
+     - 351.6
+     - 271.9
+     - 370.3
+   * - CAL from the driver (write_pulse_cal)
+     - 323.4
+     - 79.7
+     - 346.9
+     - 271.9
+     - 365.6
+
+Both miss the 100 mV of the stretch row at SS -40 C, where the cell resolves slowly after the
+pulse (design review N6 and N28), and are listed on signoff/pending.

@@ -28,7 +28,7 @@ missing part.
        (Capacitive negative CAL driver, Circuit). The bench cal writes group 0 with the other
        three groups at ground and prints cal_settle, the rise of vn after the kick (row
        cal_vn_rise) and the largest forward bias of the isolated well (row cal_forward_bias),
-       CIRUN. tests/test_cal_driver.py checks that no NMOS on vn has a VDD-domain gate. Not
+       in the .ci/run of commit f4cee6b. tests/test_cal_driver.py checks that no NMOS on vn has a VDD-domain gate. Not
        built yet: the tile pattern at FF 85 C, step 7 (nousel:bench:pattern).
    * - R2
      - With CAL at ground a 10 ns pulse does not write the cell at TT or SS -40 C, although
@@ -167,11 +167,11 @@ missing part.
        VN.
      - serious
      - Cvn counts the shifters, and Cb is 0.6 pF or more, sized with them at the worst corner.
-     - Row cal_settle of the bench cal at the five corners (CIRUN) and
+     - Row cal_settle of the bench cal at the five corners (in the .ci/run of commit f4cee6b) and
        tests/test_calboost.py, which compares vn after the kick with -VDD x Cb / (Cb + Cvn),
        Cvn summed from the extracted netlists and the isolbox element, at tt. Each shifter was
-       simulated at SS -40 C before the layout was drawn. Cvn came out at CVN_TOTAL, not 115
-       fF, and Cb is CB_VALUE (N26).
+       simulated at SS -40 C before the layout was drawn. Cvn came out at 262 fF, not 115
+       fF, and Cb is 1.57 pF (N26).
    * - R15
      - The WL budget left out the nodes that follow vppn, and at SS -40 C the boost came too
        late for a 10 ns write.
@@ -433,32 +433,33 @@ missing part.
      - Bootstrapped wordline driver, Timing (a 120 ns run of the bench at SS -40 C). Not built
        yet: the tile's pattern bench at SS -40 C, step 7 (nousel:bench:pattern).
    * - N26
-     - The isolated p-well of the CAL driver is about half of Cvn (WELL_PART of CVN_TOTAL at tt),
+     - The isolated p-well of the CAL driver is about half of Cvn (135 fF of 262 fF at tt),
        four times the plan's 30 fF. The hole holding the 45 NMOS with their contacts and the
        cross-coupled wiring is 23.2 by 4.5 um, and the kit's p-well junction is about 1 fF per
-       um2. With the first Cb of 0.83 pF the written CAL ended 15 % short of -0.9 VDD on the
-       extracted driver (a scratch run of the sequence).
+       um2. With the first Cb of 0.83 pF the written CAL ended 15 % short of -0.9 VDD (a scratch
+       ngspice run of a write on an earlier extraction of the driver).
      - serious
-     - Cb fills the block over the logic (26.75 x 39.0 um, CB_VALUE), so the written CAL ends
-       within 6 %. The MIM is MIM_RATIO times the area of the 8x8 array. A smaller well needs
+     - Cb fills the block over the logic (26.75 x 39.0 um, 1.57 pF), so the written CAL ends
+       within 6 %. The MIM is 1.81 times the area of the 8x8 array. A smaller well needs
        fewer or smaller shifters, which the next release may try.
-     - Row cal_settle (CIRUN) and tests/test_calboost.py (Capacitive negative CAL driver, Boost
+     - Row cal_settle (in the .ci/run of commit f4cee6b) and tests/test_calboost.py (Capacitive negative CAL driver, Boost
        and Cvn).
    * - N27
      - At 0.6 V and SS -40 C the logic of the CAL driver takes several ns per stage, so the
-       written CAL is within 10 % of -0.9 VDD only SS_SETUP after wr rises, and a read brings
-       CAL to VDD only READ_SETUP after rd, because Mread works against Mgnd until the level
-       shifter has released Mgnd. A first bench with a 10 ns read saw CAL at 0.17 V at its end.
+       written CAL is within 10 % of -0.9 VDD only 22.6 ns after wr rises, and a read brings
+       CAL to VDD only 15.4 ns after rd, because Mread works against Mgnd until the level
+       shifter has released Mgnd. A first bench with a 10 ns read saw CAL at 0.17 V at its end, on the
+       schematic at SS -40 C.
      - serious
      - The write pulse starts 26 ns after wr (the bench's setup), reads last 30 ns in the
        bench, Mread is 3 um, and the delay chain keeps the kick after the shifters at every
        corner. An interlock that held Mread off until Mgnd's shifter had switched was tried
        and dropped, because the shifter outputs of the idle groups follow vn during a write
        and their wires added 21 fF to Cvn. The tile's timing table takes these times.
-     - Rows cal_setup, cal_read and cal_standby of the bench cal (CIRUN).
+     - Rows cal_setup, cal_read and cal_standby of the bench cal (in the .ci/run of commit f4cee6b).
    * - N28
      - With CAL at the level that the real driver reaches, the 10 ns pulsed write still misses
-       100 mV at SS -40 C (SS_PULSE_CAL, against SS_PULSE with the ideal -0.9 VDD).
+       100 mV at SS -40 C (79.7 mV, against 84.4 mV with the ideal -0.9 VDD).
      - serious
      - None in the driver: the level is within 6 % of the ideal, and the miss comes from the
        cell's slow resolution at SS -40 C (N6).

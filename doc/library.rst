@@ -95,6 +95,16 @@ nBuLay. Magic extracts the body as its own net, apart from the substrate, so the
 matches the port vb in LVS, and a body merged into the substrate would short vb to vss there.
 With the nBuLay removed from a copy of the layout, signoff's lvs reports exactly that short.
 
+Extraction sees no well junction, so a bench that needs the isolated well's capacitance takes
+the kit's isolbox beside the extracted netlist. ``isolated_well_shapes`` in nousel/wells.py reads
+the drawn p-well (the NWell hole around a probe point, which must lie wholly over nBuLay) and the
+merged NWell and nBuLay box around it from the GDS, and ``write_isolbox_element`` writes one
+isolbox instance with their areas and perimeters (aw, pw, ab, pb), which replace the defaults the
+kit derives from w and l. ``isolbox_capacitance`` gives both junctions by hand from the model
+constants at 27 C, and tests/test_wells.py compares the two in ngspice within 1 %. The kit's
+p-well junction takes 3 um off the drawn perimeter, so a p-well of 3 um perimeter or less is
+refused.
+
 Strips
 ------
 

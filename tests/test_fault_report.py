@@ -225,6 +225,19 @@ def test_record_reads_the_catching_check_and_item():
     assert results[2].pending == "why" and not results[2].caught
 
 
+def test_record_reads_a_fault_caught_by_its_own_command():
+    text = "the command exited with 1 and printed 'isolated NMOS without a closed guard ring'"
+    results = record.fault_results({"checks": {"faults": {"items": [
+        {"name": "ring", "status": "pass", "text": text}]}}})
+    assert (results[0].check, results[0].item) == ("command", "exit 1, printed 'isolated NMOS without a closed "
+                                                              "guard ring'")
+    with pytest.raises(record.RecordError, match="says it was caught"):
+        record.fault_results({"checks": {"faults": {"items": [{"name": "ring", "status": "fail", "text": text}]}}})
+    with pytest.raises(record.RecordError, match="does not say what caught"):
+        record.fault_results({"checks": {"faults": {"items": [
+            {"name": "ring", "status": "pass", "text": "the command exited with 0 and printed 'x'"}]}}})
+
+
 # the committed case: the swing sweep of the extracted access device at tt and both write margins
 # of that corner, from the sign-off run that doc/faults.rst names
 

@@ -4,6 +4,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 CAUGHT = re.compile(r"^caught by (?P<check>[A-Za-z_]+)(?::(?P<item>[^:\s][^:]*?))?(?::\s|$)")
+# a fault with its own command is caught when that command fails and prints what the fault names
+COMMAND = re.compile(r"^the command exited with (?P<code>[1-9]\d*) and printed '(?P<said>.+)'$")
 
 
 class RecordError(Exception):
@@ -52,6 +54,9 @@ def fault_results(report, where="report"):
         if not isinstance(item, dict) or not all(isinstance(item.get(key), str) for key in ("name", "status", "text")):
             raise RecordError(f"{where}: fault item {index + 1} lacks a name, status or text")
         match = CAUGHT.match(item["text"])
+        command = COMMAND.match(item["text"])
+        if command:
+            match = {"check": "command", "item": f"exit {command['code']}, printed '{command['said']}'"}
         status = item["status"]
         if status == "pass" and not match:
             raise RecordError(f"{where}: fault {item['name']} passed, but its text does not say what caught "

@@ -1,16 +1,16 @@
 # written by python -m nousel.analysis.calboost case
-run = "ngspice 45 transient at tt 27 C of signoff's Magic extraction of the uncommitted cal_driver layout on b35b151 with its isolbox element and 16 bitcell8t on each cal line, write of group 0, least vn after the kick (11.1 ns), scratch deck /tmp/calboost/kick_tt.sp until the bench cal prints this level"
+run = "the .ci/run of commit f4cee6b (row cal_level at tt: cal[0] at the end of the write pulse, on vn through Msel)"
 vdd = 0.6
-vn_v = -0.51261
-cb_ff = 1430.59
+vn_v = -0.513373
+cb_ff = 1570.13
 # wiring from the following nets to kick, which adds to cb
-kick_ff = 8.00069
+kick_ff = 8.90243
 
 [load_ff]
 cell_gates = 12.4255
 cell_wiring = 27.6968
-driver_wiring = 42.0454
-driver_junctions = 11.0849
-driver_overlaps = 18.2687
-driver_channels = 5.76379
-well = 124.538
+driver_wiring = 43.4973
+driver_junctions = 13.7279
+driver_overlaps = 22.4356
+driver_channels = 7.14848
+well = 135.156

@@ -88,6 +88,6 @@ The project imports laygo2, klayout (the PyPI module `klayout.db`), numpy, scipy
 | benches/ | ngspice testbenches and their .spiceinit |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests and their cases, and the planted faults in tests/faults |
-| doc/ | design documents (layout library, stick diagrams, sizing, Monte Carlo, planted faults, design review) |
+| doc/ | design documents (layout library, stick diagrams, sizing, Monte Carlo, wordline driver, CAL driver, planted faults, design review) |
 | build/ | everything that is built, never committed |
 | .ci/run | CI entry point |
