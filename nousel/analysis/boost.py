@@ -606,13 +606,13 @@ def check(case):
 
 # command line
 
-def _print_shares(case):
+def print_shares(case, parts=LOAD_PARTS, total_name="cvppn"):
     load = case["load_ff"]
     total = sum(load.values())
     print(f"{'part':<18} {'fF':>9} {'share %':>8}")
-    for part in LOAD_PARTS:
+    for part in parts:
         print(f"{part:<18} {load[part]:9.2f} {100 * load[part] / total:8.1f}")
-    print(f"{'cvppn':<18} {total:9.2f} {100.0:8.1f}")
+    print(f"{total_name:<18} {total:9.2f} {100.0:8.1f}")
     print(f"{'cb':<18} {case['cb_ff']:9.2f}")
     print(f"{'kick':<18} {case['kick_ff']:9.2f}")
 
@@ -653,7 +653,7 @@ def main(arguments=None):
                              options.vdd, options.run, selected=options.selected, cells=options.cells)
             options.out.write_text(format_case(made))
             made = read_case(options.out)
-            _print_shares(made)
+            print_shares(made)
         else:
             made = read_case(options.case)
         comparison = check(made)

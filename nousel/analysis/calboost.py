@@ -184,17 +184,6 @@ def check(case):
 
 # command line
 
-def _print_shares(case):
-    load = case["load_ff"]
-    total = sum(load.values())
-    print(f"{'part':<18} {'fF':>9} {'share %':>8}")
-    for part in LOAD_PARTS:
-        print(f"{part:<18} {load[part]:9.2f} {100 * load[part] / total:8.1f}")
-    print(f"{'cvn':<18} {total:9.2f} {100.0:8.1f}")
-    print(f"{'cb':<18} {case['cb_ff']:9.2f}")
-    print(f"{'kick':<18} {case['kick_ff']:9.2f}")
-
-
 def _print_comparison(comparison):
     print(f"vn_hand_v = {comparison.hand_v:.4f}")
     print(f"vn_sim_v = {comparison.simulated_v:.4f}")
@@ -237,7 +226,7 @@ def main(arguments=None):
     except (BoostError, OSError, ValueError) as error:
         print(f"calboost: {error}", file=sys.stderr)
         return 1
-    _print_shares(made)
+    boost.print_shares(made, LOAD_PARTS, "cvn")
     _print_comparison(comparison)
     return 0 if comparison.passed else 1
 
