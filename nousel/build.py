@@ -6,6 +6,8 @@ from cells.bitcell6t import layout as bitcell6t
 from cells.bitcell8t import layout as bitcell8t
 from cells.cal_driver import circuit as cal_circuit
 from cells.cal_driver import layout as cal_driver
+from cells.column import circuit as column_circuit
+from cells.column import layout as column
 from cells.primitives import layout as primitives
 from cells.wl_driver import layout as wl_driver
 from nousel.netlist import write_cell, write_table
@@ -40,6 +42,9 @@ def build(out):
     shapes = isolated_well_shapes(gds, "cal_driver", driver.well_probe)
     write_isolbox_element(out / "netlist" / "cal_driver_wells.spice", "vn", "vdd", "vss", shapes, name="isobox_vn")
     print("built cal_driver")
+    write_table(column_circuit.table(), out / "netlist")
+    column.build(out / "gds" / "column.gds")
+    print("built column")
 
 
 def main():

@@ -90,7 +90,8 @@ def assign(pins, extents=None):
         nets.setdefault(pin.net, []).append(pin)
 
     # nets and extents
-    single = sorted(net for net, members in nets.items() if len(members) < 2)
+    # a net with an extent runs to a port, so one pin is enough
+    single = sorted(net for net, members in nets.items() if len(members) < 2 and net not in extents)
     if single:
         raise ValueError(f"nets with a single pin: {', '.join(single)}")
     for net, extent in extents.items():

@@ -316,3 +316,32 @@ def join(strip, lv, source, sink):
     bar, line = centres(lv)
     wire(strip, "Metal2", source.output[0], line, sink.input[0], line)
     vertical(strip, "Metal2", sink.input[0], bar - PAD_REACH, line + HALF_WIRE)
+
+
+def strip_pins(placed, joins=()):
+    """(net, x, y) of every input and output that leaves the strip, in the strip's own coordinates.
+
+    A net in joins runs inside the strip from its driver to the first input of the next stage.
+    """
+    found = []
+    for item in placed:
+        for net, point in zip(item.stage.inputs, item.inputs):
+            if net in joins and item.stage.inputs[0] == net:
+                continue
+            found.append((net, point[0], point[1]))
+        if item.stage.out not in joins:
+            found.append((item.stage.out, item.output[0], item.output[1]))
+    return found
+
+
+def join_all(strip, lv, placed, joins):
+    for item in placed:
+        if item.stage.out in joins:
+            sink = next(other for other in placed if other.stage.inputs[0] == item.stage.out)
+            join(strip, lv, item, sink)
+
+
+def stubs(cell, placed, joins, origin, edge, mirrored=False):
+    """Metal2 from every pin of a placed strip to the channel edge at y = edge."""
+    for net, x, y in strip_pins(placed, joins):
+        vertical(cell, "Metal2", x, origin - y if mirrored else origin + y, edge)

@@ -1,0 +1,209 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from nousel.netlist import Device, SizeTable
+from nousel.tech.rules import RuleError, check_grid
+
+SIZES = Path(__file__).with_name("sizes.toml")
+NAME = "column"
+
+
+@dataclass(frozen=True)
+class Sizes:
+    groups: int
+    bits: int
+    length: int
+    precharge: int
+    discharge: int
+    pass_n: int
+    pass_p: int
+    inverter: tuple
+    strong: tuple
+    nand: tuple
+    nor: tuple
+    pulse_stages: int
+    pulse: tuple
+    write: tuple
+    sense: dict
+
+
+def nm(value, what):
+    result = round(value * 1000)
+    if abs(result - value * 1000) > 1e-6:
+        raise RuleError("grid", f"{what} of {value} um is not a whole number of nm")
+    return check_grid(result, what)
+
+
+def fingered(entry, what, kinds=("p", "n")):
+    """(finger width, fingers) of each kind, in nm."""
+    result = []
+    for kind in kinds:
+        fingers = entry.get(f"{kind}_fingers", 1)
+        total = nm(entry[kind], f"{what} {kind} width")
+        if fingers < 1 or total % fingers:
+            raise ValueError(f"{what}: {kind} width of {total} nm does not split into {fingers} fingers")
+        result += [check_grid(total // fingers, f"{what} {kind} finger width"), fingers]
+    return tuple(result)
+
+
+def load(path=SIZES):
+    with Path(path).open("rb") as handle:
+        table = tomllib.load(handle)
+    pulse = table["pulse"]
+    if pulse["stages"] < 1 or pulse["stages"] % 2 == 0:
+        raise ValueError(f"the pulse chain needs an odd number of stages, not {pulse['stages']}")
+    if table["groups"] * table["bits"] != 8:
+        raise ValueError(f"{table['groups']} groups of {table['bits']} bits do not make the 8 columns of the tile")
+    line = table["bitline"]
+    logic = table["logic"]
+    sense = table["sense"]
+    return Sizes(
+        groups=table["groups"],
+        bits=table["bits"],
+        length=nm(table["length"], "gate length"),
+        precharge=nm(line["precharge"], "precharge width"),
+        discharge=nm(line["discharge"], "discharge width"),
+        pass_n=nm(line["pass_n"], "pass nmos width"),
+        pass_p=nm(line["pass_p"], "pass pmos width"),
+        inverter=(nm(logic["inverter"]["p"], "inverter p width"), nm(logic["inverter"]["n"], "inverter n width")),
+        strong=fingered(logic["strong_inverter"], "strong inverter"),
+        nand=(nm(logic["nand"]["p"], "nand p width"), nm(logic["nand"]["n"], "nand n width")),
+        nor=(nm(logic["nor"]["p"], "nor p width"), nm(logic["nor"]["n"], "nor n width")),
+        pulse_stages=pulse["stages"],
+        pulse=(nm(pulse["p"], "pulse p width"), nm(pulse["n"], "pulse n width"), nm(pulse["length"], "pulse length")),
+        write=fingered(table["write"], "write driver"),
+        sense={
+            "tail": fingered(sense, "sense tail", ("tail",)),
+            "input": fingered(sense, "sense input", ("input",)),
+            "input_length": nm(sense["input_length"], "sense input length"),
+            "cross_p": nm(sense["cross_p"], "sense cross pmos width"),
+            "cross_n": nm(sense["cross_n"], "sense cross nmos width"),
+            "reset": nm(sense["reset"], "sense reset width"),
+        },
+    )
+
+
+def bitlines(column):
+    """(bl, blb) ports of a tile column."""
+    return f"bl[{column}]", f"blb[{column}]"
+
+
+def group_of(column, groups=4):
+    return column % groups
+
+
+def bit_of(column, groups=4):
+    return column // groups
+
+
+class Netlist:
+    def __init__(self, length):
+        self.length = length
+        self.devices = {}
+
+    def mos(self, name, kind, d, g, s, w, l=None):
+        if name in self.devices:
+            raise ValueError(f"device {name} is drawn twice")
+        bulk = "vdd" if kind == "pmos" else "vss"
+        self.devices[name] = Device(name, kind, d, g, s, bulk, w, l or self.length)
+
+    def inverter(self, name, a, y, p, n, l=None):
+        self.mos(f"p{name}", "pmos", y, a, "vdd", p, l)
+        self.mos(f"n{name}", "nmos", y, a, "vss", n, l)
+
+    def nand(self, name, a, b, y, p, n):
+        self.mos(f"p{name}a", "pmos", y, a, "vdd", p)
+        self.mos(f"p{name}b", "pmos", y, b, "vdd", p)
+        self.mos(f"n{name}a", "nmos", f"{name}_x", a, "vss", n)
+        self.mos(f"n{name}b", "nmos", y, b, f"{name}_x", n)
+
+    def nor(self, name, a, b, y, p, n):
+        self.mos(f"p{name}a", "pmos", f"{name}_x", a, "vdd", p)
+        self.mos(f"p{name}b", "pmos", y, b, f"{name}_x", p)
+        self.mos(f"n{name}a", "nmos", y, a, "vss", n)
+        self.mos(f"n{name}b", "nmos", y, b, "vss", n)
+
+
+def table(path=SIZES):
+    sizes = load(path)
+    net = Netlist(sizes.length)
+    inv_p, inv_n = sizes.inverter
+    strong_p = sizes.strong[0] * sizes.strong[1]
+    strong_n = sizes.strong[2] * sizes.strong[3]
+
+    # bitline devices of every column
+    for column in range(sizes.groups * sizes.bits):
+        group, bit = group_of(column, sizes.groups), bit_of(column, sizes.groups)
+        for side, line, data in (("t", f"bl[{column}]", f"dbl{bit}"), ("c", f"blb[{column}]", f"dblb{bit}")):
+            net.mos(f"mpre{side}{column}", "pmos", line, f"pchn{group}", "vdd", sizes.precharge)
+            net.mos(f"mdis{side}{column}", "nmos", line, f"dis{group}", "vss", sizes.discharge)
+            net.mos(f"mpn{side}{column}", "nmos", line, f"sel{group}", data, sizes.pass_n)
+            net.mos(f"mpp{side}{column}", "pmos", line, f"seln{group}", data, sizes.pass_p)
+
+    # discharge pulse, low while rd is high and its delayed copy has not fallen
+    p, n, length = sizes.pulse
+    previous = "rd"
+    for index in range(sizes.pulse_stages):
+        out = "rdl" if index == sizes.pulse_stages - 1 else f"rdd{index}"
+        net.inverter(f"idelay{index}", previous, out, p, n, length)
+        previous = out
+    net.nand("gpulse", "rdl", "rd", "pulsen", *sizes.nand)
+
+    # group decode
+    for group in range(sizes.groups):
+        enable = f"col_en[{group}]"
+        net.inverter(f"iseln{group}", enable, f"seln{group}", inv_p, inv_n)
+        net.inverter(f"isel{group}", f"seln{group}", f"sel{group}", inv_p, inv_n)
+        net.nand(f"gpre{group}", "pre_n", enable, f"prex{group}", *sizes.nand)
+        net.inverter(f"ipre{group}", f"prex{group}", f"pchn{group}", inv_p, inv_n)
+        net.nor(f"gdis{group}", "pulsen", f"seln{group}", f"dis{group}", *sizes.nor)
+
+    # write drivers: wr with din high pulls dblb down and dbl up
+    net.inverter("iwr", "wr", "wrn", inv_p, inv_n)
+    write_p = sizes.write[0] * sizes.write[1]
+    write_n = sizes.write[2] * sizes.write[3]
+    for bit in range(sizes.bits):
+        din = f"din[{bit}]"
+        net.inverter(f"idin{bit}", din, f"dinn{bit}", inv_p, inv_n)
+        net.nand(f"gup{bit}", "wr", din, f"upn{bit}", *sizes.nand)
+        net.nor(f"gdown{bit}", "wrn", din, f"down{bit}", *sizes.nor)
+        net.nand(f"gupb{bit}", "wr", f"dinn{bit}", f"upbn{bit}", *sizes.nand)
+        net.nor(f"gdownb{bit}", "wrn", f"dinn{bit}", f"downb{bit}", *sizes.nor)
+        net.mos(f"mwup{bit}", "pmos", f"dbl{bit}", f"upn{bit}", "vdd", write_p)
+        net.mos(f"mwdown{bit}", "nmos", f"dbl{bit}", f"down{bit}", "vss", write_n)
+        net.mos(f"mwupb{bit}", "pmos", f"dblb{bit}", f"upbn{bit}", "vdd", write_p)
+        net.mos(f"mwdownb{bit}", "nmos", f"dblb{bit}", f"downb{bit}", "vss", write_n)
+
+    # sense amplifiers: the input on the lower data line wins, so ob rises when dbl is above dblb
+    net.inverter("isae", "sae", "saen", strong_p, strong_n)
+    sense = sizes.sense
+    tail = sense["tail"][0] * sense["tail"][1]
+    width = sense["input"][0] * sense["input"][1]
+    for bit in range(sizes.bits):
+        t, xa, xb, oa, ob = (f"{node}{bit}" for node in ("tail", "xa", "xb", "oa", "ob"))
+        net.mos(f"mtail{bit}", "pmos", t, "saen", "vdd", tail)
+        net.mos(f"mina{bit}", "pmos", xa, f"dbl{bit}", t, width, sense["input_length"])
+        net.mos(f"minb{bit}", "pmos", xb, f"dblb{bit}", t, width, sense["input_length"])
+        net.mos(f"mxpa{bit}", "pmos", oa, ob, xa, sense["cross_p"])
+        net.mos(f"mxpb{bit}", "pmos", ob, oa, xb, sense["cross_p"])
+        net.mos(f"mxna{bit}", "nmos", oa, ob, "vss", sense["cross_n"])
+        net.mos(f"mxnb{bit}", "nmos", ob, oa, "vss", sense["cross_n"])
+        for node in (oa, ob, xa, xb):
+            net.mos(f"mrst{node}", "nmos", node, "saen", "vss", sense["reset"])
+
+        # output latch, holds dout while both outputs are reset
+        net.nor(f"glatch{bit}", oa, f"doutn{bit}", f"dout[{bit}]", *sizes.nor)
+        net.nor(f"glatchb{bit}", ob, f"dout[{bit}]", f"doutn{bit}", *sizes.nor)
+
+    columns = sizes.groups * sizes.bits
+    ports = [f"col_en[{group}]" for group in range(sizes.groups)] + ["pre_n", "rd", "wr", "sae"]
+    ports += [f"din[{bit}]" for bit in range(sizes.bits)] + [f"dout[{bit}]" for bit in range(sizes.bits)]
+    ports += [f"bl[{column}]" for column in range(columns)] + [f"blb[{column}]" for column in range(columns)]
+    ports += ["vdd", "vss"]
+    source = Path(path).resolve()
+    try:
+        source = source.relative_to(SIZES.parents[2]).as_posix()
+    except ValueError:
+        source = source.name
+    return SizeTable(NAME, ports, [], net.devices, source)

@@ -1,0 +1,60 @@
+import sys
+from pathlib import Path
+
+from nousel.benches import replace_block, write_or_check
+
+BENCHES = Path(__file__).resolve().parents[2] / "benches"
+DECKS = (BENCHES / "sense.sp", BENCHES / "column_write.sp", BENCHES / "column_read.sp")
+MARK = "* cell loads, written by python -m nousel.benches.column"
+END = "* end of cell loads"
+GROUPS = 4
+ROWS = 8
+COLUMNS = 8
+ACCESSED = 0
+
+
+def group(column):
+    return column % GROUPS
+
+
+def stored_high(row, column):
+    """Checkerboard of the cells that the deck does not set: dn high where True."""
+    return (row + column) % 2 == 0
+
+
+def loads():
+    """Eight cells on every bitline pair; row 0 takes wl0 and the others wlu, and every cell the
+    CAL line of its group.
+
+    The deck sets row 0 of columns 0 and 4 and defines the parameter one, the value that those
+    cells hold. The other cells of both columns hold its complement, which leaks against a read.
+    """
+    lines = [MARK]
+    for row in range(ROWS):
+        wordline = "wl0" if row == ACCESSED else "wlu"
+        for column in range(COLUMNS):
+            lines.append(f"xc{row}_{column} bl{column} blb{column} {wordline} cal{group(column)} vdd vss bitcell8t")
+    lines.append("* the complement of the accessed cells in their columns, a checkerboard elsewhere")
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            if column in (0, GROUPS):
+                if row != ACCESSED:
+                    cell = f"xc{row}_{column}"
+                    lines.append(f".ic v({cell}.dn)={{(1-one)*vdd}} v({cell}.dnb)={{one*vdd}}")
+                continue
+            high, low = ("dn", "dnb") if stored_high(row, column) else ("dnb", "dn")
+            lines.append(f".ic v(xc{row}_{column}.{high})={{vdd}} v(xc{row}_{column}.{low})=0")
+    lines.append(END)
+    return lines
+
+
+def render(text):
+    return replace_block(text, MARK, END, loads())
+
+
+def main(arguments=None):
+    return write_or_check(DECKS, render, "nousel.benches.column", arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
