@@ -155,7 +155,8 @@ gets a Via3. Tracks are assigned by the left-edge algorithm under the vertical c
 net with a pin on the top edge lies above every net with a bottom pin less than a Metal2 pitch
 away. Pins of one net closer than that pitch share one Via2 and a Metal2 bridge at the track. A
 cycle of constraints, two nets' pins on one edge closer than the pitch, a net with a single pin
-and a channel too low for its tracks all raise an error that names the nets.
+and no extent, and a channel too low for its tracks all raise an error that names the nets. A
+net with an extent (an input port that reaches the block's edge on Metal3) may have a single pin.
 
 .. list-table::
    :header-rows: 1
@@ -171,6 +172,38 @@ and a channel too low for its tracks all raise an error that names the nets.
      - half a pitch inside the top edge
    * - least track length
      - 720 nm, for Mn.d
+
+Device rows
+-----------
+
+Devices that are not CMOS stages, such as pass gates, bitline switches and the parts of a sense
+amplifier, are drawn as device rows (nousel/rows.py). A row strip has one tap rail at y = 0 (a
+ptap for NMOS, an ntap with its n-well for PMOS) and any number of devices above it, each a MOS
+row of equal fingers with one gate net, placed at a given x. Every contact names its net. A
+contact on the rail net is strapped to the rail on Metal1. Any other contact carries Via1 and a
+Metal2 wire up to the strip's top edge, where a channel takes it, or a Metal2 wire over the whole
+strip height for a net that passes through (a bitline). The gates of a device meet a poly bar
+above the diffusion, whose contact sits at a given pad x, often over the device's own rail
+contact, and leaves upward on Metal2 as well. Two devices of one gate net may share a pad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - level
+     - set by
+   * - row centre
+     - pSD.d, pSD.j and Gat.d from the ptap, or pSD.i and pSD.d1 to the ntap, and M1.b of the
+       contact pads to the rail
+   * - poly bar
+     - M1.b of the gate pad above the 430 nm contact pads, Gat.d and Cnt.e to the diffusion
+   * - top edge
+     - Gat.b above the poly pad
+
+A device placed over another, outside the strip, two pins closer than the Metal2 pitch of the
+channel router, or two gate bars of different nets closer than Gat.b raise an error that names
+them. The strip is drawn with the rail at the bottom and mirrored about x where its pins must
+face down.
 
 Arrays
 ------

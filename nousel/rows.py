@@ -89,7 +89,7 @@ def draw_rows(name, kind, devices, rail_net, width, through=()):
     template = nmos_row if kind == "nmos" else pmos_row
     pins = []
     through_x = []
-    pads = {}
+    pads = set()
     spans = []
     bars = []
 
@@ -130,11 +130,9 @@ def draw_rows(name, kind, devices, rail_net, width, through=()):
                                 f"{rule('Gat.b')} nm")
         bars.append((device.gate, (left, right)))
         cell.rect("GatPoly", left, lv.bar - POLY_HALF, right, lv.bar + POLY_HALF)
-        if (device.pad, device.gate) in pads.items():
-            continue
         if device.pad in pads:
-            raise ValueError(f"gates {pads[device.pad]} and {device.gate} share the pad at x = {device.pad} nm")
-        pads[device.pad] = device.gate
+            continue
+        pads.add(device.pad)
         cell.place(poly_contact, (device.pad, lv.bar), metal=INPUT_PAD)
         cell.place(via1, (device.pad, lv.bar), lower=VIA1_INSIDE)
         vertical(cell, "Metal2", device.pad, lv.bar - VIA_REACH, lv.top)

@@ -46,6 +46,12 @@ def test_single_pin_net_fails():
         channel_height([("a", 0, "top"), ("a", 1000, "bottom"), ("c", 3000, "top")])
 
 
+def test_single_pin_net_with_an_extent_runs_to_it():
+    cell, tracks = _route([("a", 3000, "top")], extents={"a": (0, 3200)})
+    assert list(tracks) == ["a"]
+    assert cell.extents(["Metal3"])["Metal3"][0] == 0
+
+
 def test_aligned_pins_get_a_straight_wire():
     cell, tracks = _route([("a", 500, "top"), ("a", 500, "bottom")], height=2000)
     assert tracks == {}

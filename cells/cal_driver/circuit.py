@@ -2,8 +2,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from nousel.netlist import Capacitor, Device, SizeTable
-from nousel.tech.rules import RuleError, check_grid
+from nousel.netlist import Capacitor, SizeTable
+from nousel.netlist.gates import Gates, fingered, nm
 
 SIZES = Path(__file__).with_name("sizes.toml")
 NAME = "cal_driver"
@@ -31,25 +31,6 @@ class Sizes:
     cb: tuple
 
 
-def nm(value, what):
-    result = round(value * 1000)
-    if abs(result - value * 1000) > 1e-6:
-        raise RuleError("grid", f"{what} of {value} um is not a whole number of nm")
-    return check_grid(result, what)
-
-
-def _fingered(entry, what):
-    """(p finger width, p fingers, n finger width, n fingers) in nm."""
-    result = []
-    for kind in ("p", "n"):
-        fingers = entry.get(f"{kind}_fingers", 1)
-        total = nm(entry[kind], f"{what} {kind} width")
-        if fingers < 1 or total % fingers:
-            raise ValueError(f"{what}: {kind} width of {total} nm does not split into {fingers} fingers")
-        result += [check_grid(total // fingers, f"{what} {kind} finger width"), fingers]
-    return tuple(result)
-
-
 def _pair(entry, what):
     return nm(entry["p"], f"{what} p width"), nm(entry["n"], f"{what} n width")
 
@@ -65,9 +46,9 @@ def load(path=SIZES):
     return Sizes(
         groups=table["groups"],
         length=nm(table["length"], "gate length"),
-        inverter=_fingered(table["logic"]["inverter"], "inverter"),
+        inverter=fingered(table["logic"]["inverter"], "inverter"),
         nand=_pair(table["logic"]["nand"], "nand"),
-        strong=_fingered(table["logic"]["strong_inverter"], "strong inverter"),
+        strong=fingered(table["logic"]["strong_inverter"], "strong inverter"),
         strong_nand=_pair(table["logic"]["strong_nand"], "strong nand"),
         nor=_pair(table["logic"]["nor"], "nor"),
         delay_stages=delay["stages"],
@@ -75,7 +56,7 @@ def load(path=SIZES):
         shifter={key: nm(value, f"shifter {key} width") for key, value in table["shifter"].items()},
         ground_shifter={key: nm(value, f"ground shifter {key} width")
                         for key, value in table["ground_shifter"].items()},
-        kick=[_fingered(entry, f"kick stage {index}") for index, entry in enumerate(table["kick"])],
+        kick=[fingered(entry, f"kick stage {index}") for index, entry in enumerate(table["kick"])],
         read=nm(table["group"]["read"], "read width"),
         read_fingers=table["group"].get("read_fingers", 1),
         ground=nm(table["group"]["ground"], "ground width"),
@@ -85,34 +66,20 @@ def load(path=SIZES):
     )
 
 
-class Netlist:
+class Netlist(Gates):
     def __init__(self, sizes):
+        super().__init__(sizes.length)
         self.sizes = sizes
-        self.devices = {}
-
-    def mos(self, name, kind, d, g, s, b, w, l=None):
-        if name in self.devices:
-            raise ValueError(f"device {name} is drawn twice")
-        self.devices[name] = Device(name, kind, d, g, s, b, w, l or self.sizes.length)
 
     def inverter(self, name, a, y, sizes=None, length=None):
         p, p_fingers, n, n_fingers = sizes or self.sizes.inverter
-        self.mos(f"p{name}", "pmos", y, a, "vdd", "vdd", p * p_fingers, length)
-        self.mos(f"n{name}", "nmos", y, a, "vss", "vss", n * n_fingers, length)
+        super().inverter(name, a, y, p * p_fingers, n * n_fingers, length)
 
     def nand(self, name, a, b, y, sizes=None):
-        p, n = sizes or self.sizes.nand
-        self.mos(f"p{name}a", "pmos", y, a, "vdd", "vdd", p)
-        self.mos(f"p{name}b", "pmos", y, b, "vdd", "vdd", p)
-        self.mos(f"n{name}a", "nmos", f"{name}_x", a, "vss", "vss", n)
-        self.mos(f"n{name}b", "nmos", y, b, f"{name}_x", "vss", n)
+        super().nand(name, a, b, y, *(sizes or self.sizes.nand))
 
     def nor(self, name, a, b, y):
-        p, n = self.sizes.nor
-        self.mos(f"p{name}a", "pmos", f"{name}_x", a, "vdd", "vdd", p)
-        self.mos(f"p{name}b", "pmos", y, b, f"{name}_x", "vdd", p)
-        self.mos(f"n{name}a", "nmos", y, a, "vss", "vss", n)
-        self.mos(f"n{name}b", "nmos", y, b, "vss", "vss", n)
+        super().nor(name, a, b, y, *self.sizes.nor)
 
     def shifter(self, name, high, low, out_high, out_low, override=None):
         """Outputs swing from vn to vdd; out_high is at vdd while high is at 0."""

@@ -5,8 +5,8 @@ from cells.cal_driver.circuit import NAME, SIZES, load
 from nousel.bitcell import CONTACT, HALF, M1_END, PAD, RAIL, snap
 from nousel.layout import CellLayout
 from nousel.route import Pin, channel_height, route
-from nousel.strip import (HALF_WIRE, MARGIN, RAIL_VIA, Stage, draw_strip, join, nand, nor, vertical,
-                          wire)
+from nousel.strip import (HALF_WIRE, MARGIN, RAIL_VIA, Stage, draw_strip, join_all, nand, nor, strip_pins,
+                          stubs, vertical, wire)
 from nousel.templates import (STRIP, geometry_of, isolated_well, isolation_reach, mim, nmos_row, ntap, pmos_row,
                               poly_contact, ptap_ring, via1, via2, via3, via4)
 from nousel.tech.rules import RuleError, rule
@@ -166,11 +166,7 @@ class Driver:
             strip_cells[name] = draw_strip(f"{NAME}_{name}", stages, ("vss", "vdd"), width=self.width,
                                            stage_space=STAGE_SPACE, start=STRIP_START)
         for name in ("l2", "l3"):
-            strip, lv, placed = strip_cells[name]
-            for item in placed:
-                if item.stage.out in JOINS:
-                    sink = next(other for other in placed if other.stage.inputs[0] == item.stage.out)
-                    join(strip, lv, item, sink)
+            join_all(*strip_cells[name], JOINS)
 
         # columns of the array below and the cal bus pins
         array_left = self.width - 2 * GROUPS * self.array_pitch
@@ -235,9 +231,9 @@ class Driver:
         cell.instance(strip_cells["l3"][0], (0, l3_y))
 
         # pin stubs out of the strips to the channels
-        self._stubs(cell, strip_cells["l1"], l1_y, -1, l1_y)
-        self._stubs(cell, strip_cells["l2"], l2_top, 1, l2_top, mirrored=True)
-        self._stubs(cell, strip_cells["l3"], l3_y, -1, l3_y)
+        stubs(cell, strip_cells["l1"][2], JOINS, l1_y, l1_y)
+        stubs(cell, strip_cells["l2"][2], JOINS, l2_top, l2_top, mirrored=True)
+        stubs(cell, strip_cells["l3"][2], JOINS, l3_y, l3_y)
 
         # channels
         c1 = route(cell, c1_pins, rail_y, l1_y, c1_extents)
@@ -272,16 +268,7 @@ class Driver:
     # pins
 
     def _pins_of(self, placed):
-        """(net, x, y) of every pin that leaves the strip, in the strip's own coordinates."""
-        found = []
-        for item in placed:
-            for net, point in zip(item.stage.inputs, item.inputs):
-                if net in JOINS and item.stage.inputs[0] == net:
-                    continue
-                found.append((net, point[0], point[1]))
-            if item.stage.out not in JOINS:
-                found.append((item.stage.out, item.output[0], item.output[1]))
-        return found
+        return strip_pins(placed, JOINS)
 
     def _c1_pins(self, strip_cells, slots):
         pins = []
@@ -326,12 +313,6 @@ class Driver:
                 x += 100
             taken[net] = x
         return taken
-
-    def _stubs(self, cell, strip_cell, origin, direction, edge, mirrored=False):
-        _, _, placed = strip_cell
-        for net, x, y in self._pins_of(placed):
-            y_abs = origin - y if mirrored else origin + y
-            vertical(cell, "Metal2", x, y_abs, edge)
 
     # isolated well
 

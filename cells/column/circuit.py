@@ -2,8 +2,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from nousel.netlist import Device, SizeTable
-from nousel.tech.rules import RuleError, check_grid
+from nousel.netlist import SizeTable
+from nousel.netlist.gates import Gates, fingered, nm
 
 SIZES = Path(__file__).with_name("sizes.toml")
 NAME = "column"
@@ -26,25 +26,6 @@ class Sizes:
     pulse: tuple
     write: tuple
     sense: dict
-
-
-def nm(value, what):
-    result = round(value * 1000)
-    if abs(result - value * 1000) > 1e-6:
-        raise RuleError("grid", f"{what} of {value} um is not a whole number of nm")
-    return check_grid(result, what)
-
-
-def fingered(entry, what, kinds=("p", "n")):
-    """(finger width, fingers) of each kind, in nm."""
-    result = []
-    for kind in kinds:
-        fingers = entry.get(f"{kind}_fingers", 1)
-        total = nm(entry[kind], f"{what} {kind} width")
-        if fingers < 1 or total % fingers:
-            raise ValueError(f"{what}: {kind} width of {total} nm does not split into {fingers} fingers")
-        result += [check_grid(total // fingers, f"{what} {kind} finger width"), fingers]
-    return tuple(result)
 
 
 def load(path=SIZES):
@@ -97,37 +78,9 @@ def bit_of(column, groups=4):
     return column // groups
 
 
-class Netlist:
-    def __init__(self, length):
-        self.length = length
-        self.devices = {}
-
-    def mos(self, name, kind, d, g, s, w, l=None):
-        if name in self.devices:
-            raise ValueError(f"device {name} is drawn twice")
-        bulk = "vdd" if kind == "pmos" else "vss"
-        self.devices[name] = Device(name, kind, d, g, s, bulk, w, l or self.length)
-
-    def inverter(self, name, a, y, p, n, l=None):
-        self.mos(f"p{name}", "pmos", y, a, "vdd", p, l)
-        self.mos(f"n{name}", "nmos", y, a, "vss", n, l)
-
-    def nand(self, name, a, b, y, p, n):
-        self.mos(f"p{name}a", "pmos", y, a, "vdd", p)
-        self.mos(f"p{name}b", "pmos", y, b, "vdd", p)
-        self.mos(f"n{name}a", "nmos", f"{name}_x", a, "vss", n)
-        self.mos(f"n{name}b", "nmos", y, b, f"{name}_x", n)
-
-    def nor(self, name, a, b, y, p, n):
-        self.mos(f"p{name}a", "pmos", f"{name}_x", a, "vdd", p)
-        self.mos(f"p{name}b", "pmos", y, b, f"{name}_x", p)
-        self.mos(f"n{name}a", "nmos", y, a, "vss", n)
-        self.mos(f"n{name}b", "nmos", y, b, "vss", n)
-
-
 def table(path=SIZES):
     sizes = load(path)
-    net = Netlist(sizes.length)
+    net = Gates(sizes.length)
     inv_p, inv_n = sizes.inverter
     strong_p = sizes.strong[0] * sizes.strong[1]
     strong_n = sizes.strong[2] * sizes.strong[3]
@@ -136,10 +89,10 @@ def table(path=SIZES):
     for column in range(sizes.groups * sizes.bits):
         group, bit = group_of(column, sizes.groups), bit_of(column, sizes.groups)
         for side, line, data in (("t", f"bl[{column}]", f"dbl{bit}"), ("c", f"blb[{column}]", f"dblb{bit}")):
-            net.mos(f"mpre{side}{column}", "pmos", line, f"pchn{group}", "vdd", sizes.precharge)
-            net.mos(f"mdis{side}{column}", "nmos", line, f"dis{group}", "vss", sizes.discharge)
-            net.mos(f"mpn{side}{column}", "nmos", line, f"sel{group}", data, sizes.pass_n)
-            net.mos(f"mpp{side}{column}", "pmos", line, f"seln{group}", data, sizes.pass_p)
+            net.mos(f"mpre{side}{column}", "pmos", line, f"pchn{group}", "vdd", "vdd", sizes.precharge)
+            net.mos(f"mdis{side}{column}", "nmos", line, f"dis{group}", "vss", "vss", sizes.discharge)
+            net.mos(f"mpn{side}{column}", "nmos", line, f"sel{group}", data, "vss", sizes.pass_n)
+            net.mos(f"mpp{side}{column}", "pmos", line, f"seln{group}", data, "vdd", sizes.pass_p)
 
     # discharge pulse, low while rd is high and its delayed copy has not fallen
     p, n, length = sizes.pulse
@@ -170,10 +123,10 @@ def table(path=SIZES):
         net.nor(f"gdown{bit}", "wrn", din, f"down{bit}", *sizes.nor)
         net.nand(f"gupb{bit}", "wr", f"dinn{bit}", f"upbn{bit}", *sizes.nand)
         net.nor(f"gdownb{bit}", "wrn", f"dinn{bit}", f"downb{bit}", *sizes.nor)
-        net.mos(f"mwup{bit}", "pmos", f"dbl{bit}", f"upn{bit}", "vdd", write_p)
-        net.mos(f"mwdown{bit}", "nmos", f"dbl{bit}", f"down{bit}", "vss", write_n)
-        net.mos(f"mwupb{bit}", "pmos", f"dblb{bit}", f"upbn{bit}", "vdd", write_p)
-        net.mos(f"mwdownb{bit}", "nmos", f"dblb{bit}", f"downb{bit}", "vss", write_n)
+        net.mos(f"mwup{bit}", "pmos", f"dbl{bit}", f"upn{bit}", "vdd", "vdd", write_p)
+        net.mos(f"mwdown{bit}", "nmos", f"dbl{bit}", f"down{bit}", "vss", "vss", write_n)
+        net.mos(f"mwupb{bit}", "pmos", f"dblb{bit}", f"upbn{bit}", "vdd", "vdd", write_p)
+        net.mos(f"mwdownb{bit}", "nmos", f"dblb{bit}", f"downb{bit}", "vss", "vss", write_n)
 
     # sense amplifiers: the input on the lower data line wins, so ob rises when dbl is above dblb
     net.inverter("isae", "sae", "saen", strong_p, strong_n)
@@ -182,15 +135,15 @@ def table(path=SIZES):
     width = sense["input"][0] * sense["input"][1]
     for bit in range(sizes.bits):
         t, xa, xb, oa, ob = (f"{node}{bit}" for node in ("tail", "xa", "xb", "oa", "ob"))
-        net.mos(f"mtail{bit}", "pmos", t, "saen", "vdd", tail)
-        net.mos(f"mina{bit}", "pmos", xa, f"dbl{bit}", t, width, sense["input_length"])
-        net.mos(f"minb{bit}", "pmos", xb, f"dblb{bit}", t, width, sense["input_length"])
-        net.mos(f"mxpa{bit}", "pmos", oa, ob, xa, sense["cross_p"])
-        net.mos(f"mxpb{bit}", "pmos", ob, oa, xb, sense["cross_p"])
-        net.mos(f"mxna{bit}", "nmos", oa, ob, "vss", sense["cross_n"])
-        net.mos(f"mxnb{bit}", "nmos", ob, oa, "vss", sense["cross_n"])
+        net.mos(f"mtail{bit}", "pmos", t, "saen", "vdd", "vdd", tail)
+        net.mos(f"mina{bit}", "pmos", xa, f"dbl{bit}", t, "vdd", width, sense["input_length"])
+        net.mos(f"minb{bit}", "pmos", xb, f"dblb{bit}", t, "vdd", width, sense["input_length"])
+        net.mos(f"mxpa{bit}", "pmos", oa, ob, xa, "vdd", sense["cross_p"])
+        net.mos(f"mxpb{bit}", "pmos", ob, oa, xb, "vdd", sense["cross_p"])
+        net.mos(f"mxna{bit}", "nmos", oa, ob, "vss", "vss", sense["cross_n"])
+        net.mos(f"mxnb{bit}", "nmos", ob, oa, "vss", "vss", sense["cross_n"])
         for node in (oa, ob, xa, xb):
-            net.mos(f"mrst{node}", "nmos", node, "saen", "vss", sense["reset"])
+            net.mos(f"mrst{node}", "nmos", node, "saen", "vss", "vss", sense["reset"])
 
         # output latch, holds dout while both outputs are reset
         net.nor(f"glatch{bit}", oa, f"doutn{bit}", f"dout[{bit}]", *sizes.nor)

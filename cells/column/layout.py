@@ -53,17 +53,19 @@ class Column:
 
     # bitline strips
 
+    def _columns(self, width, gate):
+        """Left edge, bitlines, gate net and the left edge of the right-hand device of every column."""
+        probe = Device("probe", gate, ("a", "b"), width, 0, 0).geometry()
+        if probe.contacts[0] != self.bl_x or self.pitch - probe.width + probe.contacts[1] != self.blb_x:
+            raise ValueError(f"{gate} devices do not land on the bitline tracks at {self.bl_x} and {self.blb_x} nm")
+        for column in range(COLUMNS):
+            x0 = self.left + column * self.pitch
+            yield column, x0, sides(column), f"{gate}{group_of(column)}", x0 + self.pitch - probe.width, probe
+
     def _pair(self, prefix, rail, width, gate):
         """One device on each bitline of every column, with its rail contact inside the column."""
         devices = []
-        for column in range(COLUMNS):
-            x0 = self.left + column * self.pitch
-            left, right = sides(column)
-            net = f"{gate}{group_of(column)}"
-            probe = Device("probe", net, ("a", "b"), width, 0, 0).geometry()
-            if x0 + probe.contacts[0] != x0 + self.bl_x or self.pitch - probe.width + probe.contacts[1] != self.blb_x:
-                raise ValueError(f"{prefix} devices do not land on the bitline tracks at {self.bl_x} and {self.blb_x} nm")
-            right_x = x0 + self.pitch - probe.width
+        for column, x0, (left, right), net, right_x, probe in self._columns(width, gate):
             devices.append(Device(f"{prefix}l{column}", net, (left, rail), width, x0, x0 + probe.contacts[1]))
             devices.append(Device(f"{prefix}r{column}", net, (rail, right), width, right_x, right_x + probe.contacts[0]))
         return devices
@@ -71,12 +73,7 @@ class Column:
     def _pass(self, prefix, width, gate):
         """Pass devices from each bitline to its data line, both gates on one pad at the column centre."""
         devices = []
-        for column in range(COLUMNS):
-            x0 = self.left + column * self.pitch
-            left, right = sides(column)
-            net = f"{gate}{group_of(column)}"
-            probe = Device("probe", net, ("a", "b"), width, 0, 0).geometry()
-            right_x = x0 + self.pitch - probe.width
+        for column, x0, (left, right), net, right_x, _ in self._columns(width, gate):
             pad = x0 + self.pitch // 2
             devices.append(Device(f"{prefix}l{column}", net, (left, data_line(left)), width, x0, pad))
             devices.append(Device(f"{prefix}r{column}", net, (data_line(right), right), width, right_x, pad))
