@@ -17,7 +17,10 @@ def replace_block(text, mark, end, block):
 
 
 def write_or_check(decks, render, prog, arguments=None):
-    """Rewrite each deck, or with --check fail when one differs from what would be written."""
+    """Rewrite each deck, or with --check fail when one differs from what would be written.
+
+    render turns a deck's text into the new text, or maps each deck to its own such function.
+    """
     parser = argparse.ArgumentParser(prog=f"python -m {prog}")
     parser.add_argument("--check", action="store_true", help="fail if a deck differs from what would be written")
     options = parser.parse_args(arguments)
@@ -26,7 +29,7 @@ def write_or_check(decks, render, prog, arguments=None):
     for deck in decks:
         try:
             text = deck.read_text()
-            new = render(text)
+            new = render[deck](text) if isinstance(render, dict) else render(text)
         except (OSError, ValueError) as error:
             print(f"{deck}: {error}", file=sys.stderr)
             status = 1

@@ -4,12 +4,15 @@ from pathlib import Path
 from nousel.benches import replace_block, write_or_check
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
-DECKS = (BENCHES / "sense.sp", BENCHES / "column_write.sp", BENCHES / "column_read.sp")
+COLUMNS = 8
+# The sense bench loads only the sensed columns. The pass gates of the other groups are off, so
+# their cells do not reach the data lines, and each of its 200 mismatch runs holds 16 cells, not 64.
+DECKS = {BENCHES / "sense.sp": (0, 4), BENCHES / "column_write.sp": tuple(range(COLUMNS)),
+         BENCHES / "column_read.sp": tuple(range(COLUMNS))}
 MARK = "* cell loads, written by python -m nousel.benches.column"
 END = "* end of cell loads"
 GROUPS = 4
 ROWS = 8
-COLUMNS = 8
 ACCESSED = 0
 
 
@@ -22,9 +25,9 @@ def stored_high(row, column):
     return (row + column) % 2 == 0
 
 
-def loads():
-    """Eight cells on every bitline pair; row 0 takes wl0 and the others wlu, and every cell the
-    CAL line of its group.
+def loads(columns=tuple(range(COLUMNS))):
+    """Eight cells on the bitline pair of each listed column; row 0 takes wl0 and the others wlu,
+    and every cell the CAL line of its group.
 
     The deck sets row 0 of columns 0 and 4 and defines the parameter one, the value that those
     cells hold. The other cells of both columns hold its complement, which leaks against a read.
@@ -32,11 +35,11 @@ def loads():
     lines = [MARK]
     for row in range(ROWS):
         wordline = "wl0" if row == ACCESSED else "wlu"
-        for column in range(COLUMNS):
+        for column in columns:
             lines.append(f"xc{row}_{column} bl{column} blb{column} {wordline} cal{group(column)} vdd vss bitcell8t")
     lines.append("* the complement of the accessed cells in their columns, a checkerboard elsewhere")
     for row in range(ROWS):
-        for column in range(COLUMNS):
+        for column in columns:
             if column in (0, GROUPS):
                 if row != ACCESSED:
                     cell = f"xc{row}_{column}"
@@ -48,12 +51,13 @@ def loads():
     return lines
 
 
-def render(text):
-    return replace_block(text, MARK, END, loads())
+def render(columns):
+    return lambda text: replace_block(text, MARK, END, loads(columns))
 
 
 def main(arguments=None):
-    return write_or_check(DECKS, render, "nousel.benches.column", arguments)
+    renders = {deck: render(columns) for deck, columns in DECKS.items()}
+    return write_or_check(list(DECKS), renders, "nousel.benches.column", arguments)
 
 
 if __name__ == "__main__":
