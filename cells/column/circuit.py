@@ -18,6 +18,7 @@ class Sizes:
     discharge: int
     pass_n: int
     pass_p: int
+    data_discharge: int
     inverter: tuple
     strong: tuple
     nand: tuple
@@ -47,6 +48,7 @@ def load(path=SIZES):
         discharge=nm(line["discharge"], "discharge width"),
         pass_n=nm(line["pass_n"], "pass nmos width"),
         pass_p=nm(line["pass_p"], "pass pmos width"),
+        data_discharge=nm(line["data_discharge"], "data line discharge width"),
         inverter=(nm(logic["inverter"]["p"], "inverter p width"), nm(logic["inverter"]["n"], "inverter n width")),
         strong=fingered(logic["strong_inverter"], "strong inverter"),
         nand=(nm(logic["nand"]["p"], "nand p width"), nm(logic["nand"]["n"], "nand n width")),
@@ -102,6 +104,7 @@ def table(path=SIZES):
         net.inverter(f"idelay{index}", previous, out, p, n, length)
         previous = out
     net.nand("gpulse", "rdl", "rd", "pulsen", *sizes.nand)
+    net.inverter("ipulse", "pulsen", "pulse", strong_p, strong_n)
 
     # group decode
     for group in range(sizes.groups):
@@ -112,21 +115,24 @@ def table(path=SIZES):
         net.inverter(f"ipre{group}", f"prex{group}", f"pchn{group}", inv_p, inv_n)
         net.nor(f"gdis{group}", "pulsen", f"seln{group}", f"dis{group}", *sizes.nor)
 
-    # write drivers: wr with din high pulls dblb down and dbl up
-    net.inverter("iwr", "wr", "wrn", inv_p, inv_n)
+    # write drivers: wr with din high pulls dbl up and dblb down
     write_p = sizes.write[0] * sizes.write[1]
     write_n = sizes.write[2] * sizes.write[3]
     for bit in range(sizes.bits):
         din = f"din[{bit}]"
         net.inverter(f"idin{bit}", din, f"dinn{bit}", inv_p, inv_n)
         net.nand(f"gup{bit}", "wr", din, f"upn{bit}", *sizes.nand)
-        net.nor(f"gdown{bit}", "wrn", din, f"down{bit}", *sizes.nor)
         net.nand(f"gupb{bit}", "wr", f"dinn{bit}", f"upbn{bit}", *sizes.nand)
-        net.nor(f"gdownb{bit}", "wrn", f"dinn{bit}", f"downb{bit}", *sizes.nor)
+        net.inverter(f"idown{bit}", f"upbn{bit}", f"down{bit}", strong_p, strong_n)
+        net.inverter(f"idownb{bit}", f"upn{bit}", f"downb{bit}", strong_p, strong_n)
         net.mos(f"mwup{bit}", "pmos", f"dbl{bit}", f"upn{bit}", "vdd", "vdd", write_p)
         net.mos(f"mwdown{bit}", "nmos", f"dbl{bit}", f"down{bit}", "vss", "vss", write_n)
         net.mos(f"mwupb{bit}", "pmos", f"dblb{bit}", f"upbn{bit}", "vdd", "vdd", write_p)
         net.mos(f"mwdownb{bit}", "nmos", f"dblb{bit}", f"downb{bit}", "vss", "vss", write_n)
+
+        # the pass gates barely conduct near ground, so the data lines get their own dischargers
+        net.mos(f"mddt{bit}", "nmos", f"dbl{bit}", "pulse", "vss", "vss", sizes.data_discharge)
+        net.mos(f"mddc{bit}", "nmos", f"dblb{bit}", "pulse", "vss", "vss", sizes.data_discharge)
 
     # sense amplifiers: the input on the lower data line wins, so ob rises when dbl is above dblb
     net.inverter("isae", "sae", "saen", strong_p, strong_n)

@@ -1,3 +1,5 @@
+from collections import Counter
+
 from cells.bitcell8t import layout as bitcell8t
 from cells.column.circuit import NAME, SIZES, bit_of, group_of, load
 from nousel.bitcell import snap
@@ -117,18 +119,22 @@ class Column:
             out = "rdl" if index == sizes.pulse_stages - 1 else f"rdd{index}"
             pulse.append(Stage(f"idelay{index}", previous, out, p, 1, n, 1, delay))
             previous = out
+        strong_p, p_fingers, strong_n, n_fingers = sizes.strong
+
+        def strong(name, a, y):
+            return Stage(name, a, y, strong_p, p_fingers, strong_n, n_fingers, length)
+
         pulse.append(nand("gpulse", "rdl", "rd", "pulsen", *sizes.nand, length))
-        pulse.append(inverter("iwr", "wr", "wrn"))
+        pulse.append(strong("ipulse", "pulsen", "pulse"))
         write = []
         for bit in range(sizes.bits):
             din = f"din[{bit}]"
             pulse.append(inverter(f"idin{bit}", din, f"dinn{bit}"))
             write += [nand(f"gup{bit}", "wr", din, f"upn{bit}", *sizes.nand, length),
-                      nor(f"gdown{bit}", "wrn", din, f"down{bit}", *sizes.nor, length),
+                      strong(f"idownb{bit}", f"upn{bit}", f"downb{bit}"),
                       nand(f"gupb{bit}", "wr", f"dinn{bit}", f"upbn{bit}", *sizes.nand, length),
-                      nor(f"gdownb{bit}", "wrn", f"dinn{bit}", f"downb{bit}", *sizes.nor, length)]
-        strong_p, p_fingers, strong_n, n_fingers = sizes.strong
-        latch = [Stage("isae", "sae", "saen", strong_p, p_fingers, strong_n, n_fingers, length)]
+                      strong(f"idown{bit}", f"upbn{bit}", f"down{bit}")]
+        latch = [strong("isae", "sae", "saen")]
         write_p, write_fingers = sizes.write[:2]
         for bit in range(sizes.bits):
             latch += [Stage(f"mwup{bit}", f"upn{bit}", f"dbl{bit}", write_p, write_fingers, 0, 0, length),
@@ -162,7 +168,7 @@ class Column:
         sizes = self.sizes
         sense = sizes.sense
         length = sizes.length
-        sense_p, sense_n = [], []
+        sense_p, sense_n, write_n = [], [], []
         tail, tail_fingers = sense["tail"]
         width, fingers = sense["input"]
         n, n_fingers = sizes.write[2:]
@@ -178,11 +184,33 @@ class Column:
                         (f"mxnb{bit}", oa, ("vss", ob), sense["cross_n"], length, "vss")]
             sense_n += [(f"mrst{node}", "saen", (node, "vss"), sense["reset"], length, "vss")
                         for node in (oa, ob, xa, xb)]
-            sense_n += [(f"mwdown{bit}", f"down{bit}", _alternate("vss", dbl, n_fingers), n, length, "vss"),
-                        (f"mwdownb{bit}", f"downb{bit}", _alternate("vss", dblb, n_fingers), n, length, "vss")]
+            write_n += [(f"mwdown{bit}", f"down{bit}", _alternate("vss", dbl, n_fingers), n, length, "vss"),
+                        (f"mwdownb{bit}", f"downb{bit}", _alternate("vss", dblb, n_fingers), n, length, "vss"),
+                        (f"mddt{bit}", "pulse", (dbl, "vss"), sizes.data_discharge, length, "vss"),
+                        (f"mddc{bit}", "pulse", ("vss", dblb), sizes.data_discharge, length, "vss")]
+        self.write_n = write_n
         devices = {"dp": (self._packed(sense_p), "vdd"), "dn": (self._packed(sense_n), "vss")}
         return {name: draw_rows(f"{NAME}_{name}", "pmos" if rail == "vdd" else "nmos", found, rail, self.width)
                 for name, (found, rail) in devices.items()}
+
+    def _write_rows(self, below):
+        """The write nmos over channel K4, moved right until their pins and those of the strip below
+        leave the channel free of cyclic constraints."""
+        for start in range(STRIP_START, self.width, 10 * rule("grid")):
+            try:
+                rows = draw_rows(f"{NAME}_dw", "nmos", self._packed(self.write_n, start), "vss", self.width)
+            except ValueError:
+                break
+            pins = [Pin(net, x, "top") for net, x in rows[2]] + below
+            counts = Counter(pin.net for pin in pins)
+            try:
+                channel_height([pin for pin in pins if counts[pin.net] > 1])
+            except ValueError as error:
+                if "cycle" in str(error):
+                    continue
+                raise
+            return rows
+        raise ValueError("no place of the write nmos routes channel K4")
 
     # floorplan
 
@@ -202,6 +230,7 @@ class Column:
         def strip_side(name, side):
             return [Pin(net, x, side) for net, x, _ in strip_pins(strips[name][2], JOINS)]
 
+        rows["dw"] = self._write_rows(strip_side("s5", "bottom"))
         lines = sorted({net for column in range(COLUMNS) for net in sides(column)})
         line_x = {}
         for column in range(COLUMNS):
@@ -215,7 +244,7 @@ class Column:
             + [Pin(net, line_x[net], "top") for net in lines],
             "k3": row_pins("dp", "top"),
             "k3b": row_pins("dn", "bottom"),
-            "k4": strip_side("s5", "bottom"),
+            "k4": row_pins("dw", "top") + strip_side("s5", "bottom"),
             "k2": strip_side("s4", "top") + strip_side("s3", "bottom"),
             "k1": strip_side("s2", "top") + strip_side("s1", "bottom"),
         }
@@ -246,8 +275,8 @@ class Column:
         y += strips["s4"][1].height + strips["s5"][1].height
         level["s5"] = y
         level["k4"] = (y, y + heights["k4"])
-        y += heights["k4"]
-        level["dn"] = y
+        y += heights["k4"] + rows["dw"][1].top
+        level["dw"] = level["dn"] = y
         y += rows["dn"][1].top
         level["k3b"] = (y, y + heights["k3b"])
         y += heights["k3b"]
@@ -266,7 +295,8 @@ class Column:
         self.level = level
 
         # strips and rows
-        for name, transform in (("a", "MX"), ("b", "R0"), ("cn", "MX"), ("cp", "R0"), ("dp", "MX"), ("dn", "R0")):
+        for name, transform in (("a", "MX"), ("b", "R0"), ("cn", "MX"), ("cp", "R0"), ("dp", "MX"), ("dn", "R0"),
+                                ("dw", "MX")):
             cell.instance(rows[name][0], (0, level[name]), transform)
         for name, mirrored in (("s1", True), ("s2", False), ("s3", True), ("s4", False), ("s5", True)):
             cell.instance(strips[name][0], (0, level[name]), "MX" if mirrored else "R0")
