@@ -60,9 +60,12 @@ def load(path=SIZES):
             "tail": fingered(sense, "sense tail", ("tail",)),
             "input": fingered(sense, "sense input", ("input",)),
             "input_length": nm(sense["input_length"], "sense input length"),
-            "cross_p": nm(sense["cross_p"], "sense cross pmos width"),
-            "cross_n": nm(sense["cross_n"], "sense cross nmos width"),
             "reset": nm(sense["reset"], "sense reset width"),
+            "release": fingered(sense, "sense release", ("release",)),
+            "latch_p": nm(sense["latch_p"], "sense latch pmos width"),
+            "latch_n": nm(sense["latch_n"], "sense latch nmos width"),
+            "latch_tail": fingered(sense, "sense latch tail", ("latch_tail",)),
+            "enable": fingered(sense["enable"], "sense enable inverter"),
         },
     )
 
@@ -134,26 +137,35 @@ def table(path=SIZES):
         net.mos(f"mddt{bit}", "nmos", f"dbl{bit}", "pulse", "vss", "vss", sizes.data_discharge)
         net.mos(f"mddc{bit}", "nmos", f"dblb{bit}", "pulse", "vss", "vss", sizes.data_discharge)
 
-    # sense amplifiers: the input on the lower data line wins, so ob rises when dbl is above dblb
-    net.inverter("isae", "sae", "saen", strong_p, strong_n)
+    # Sense amplifiers of two stages. The pmos inputs charge fa and fb from ground, faster on the
+    # lower data line, and the rising node releases its output of the nmos latch below, so ob falls
+    # when dbl lies above dblb. Both outputs are held at VDD while sae is low.
     sense = sizes.sense
+    enable_p, enable_n = sense["enable"][0] * sense["enable"][1], sense["enable"][2] * sense["enable"][3]
+    net.inverter("isae", "sae", "saen", enable_p, enable_n)
+    net.inverter("ilatch", "saen", "sab", enable_p, enable_n)
     tail = sense["tail"][0] * sense["tail"][1]
     width = sense["input"][0] * sense["input"][1]
+    latch_tail = sense["latch_tail"][0] * sense["latch_tail"][1]
+    release = sense["release"][0] * sense["release"][1]
     for bit in range(sizes.bits):
-        t, xa, xb, oa, ob = (f"{node}{bit}" for node in ("tail", "xa", "xb", "oa", "ob"))
+        t, fa, fb, oa, ob, s_node = (f"{node}{bit}" for node in ("tail", "fa", "fb", "oa", "ob", "latch"))
         net.mos(f"mtail{bit}", "pmos", t, "saen", "vdd", "vdd", tail)
-        net.mos(f"mina{bit}", "pmos", xa, f"dbl{bit}", t, "vdd", width, sense["input_length"])
-        net.mos(f"minb{bit}", "pmos", xb, f"dblb{bit}", t, "vdd", width, sense["input_length"])
-        net.mos(f"mxpa{bit}", "pmos", oa, ob, xa, "vdd", sense["cross_p"])
-        net.mos(f"mxpb{bit}", "pmos", ob, oa, xb, "vdd", sense["cross_p"])
-        net.mos(f"mxna{bit}", "nmos", oa, ob, "vss", "vss", sense["cross_n"])
-        net.mos(f"mxnb{bit}", "nmos", ob, oa, "vss", "vss", sense["cross_n"])
-        for node in (oa, ob, xa, xb):
-            net.mos(f"mrst{node}", "nmos", node, "saen", "vss", "vss", sense["reset"])
+        net.mos(f"mina{bit}", "pmos", fa, f"dbl{bit}", t, "vdd", width, sense["input_length"])
+        net.mos(f"minb{bit}", "pmos", fb, f"dblb{bit}", t, "vdd", width, sense["input_length"])
+        net.mos(f"mrstfa{bit}", "nmos", fa, "saen", "vss", "vss", sense["reset"])
+        net.mos(f"mrstfb{bit}", "nmos", fb, "saen", "vss", "vss", sense["reset"])
+        net.mos(f"mrela{bit}", "pmos", oa, fa, "vdd", "vdd", release)
+        net.mos(f"mrelb{bit}", "pmos", ob, fb, "vdd", "vdd", release)
+        net.mos(f"mlpa{bit}", "pmos", oa, ob, "vdd", "vdd", sense["latch_p"])
+        net.mos(f"mlpb{bit}", "pmos", ob, oa, "vdd", "vdd", sense["latch_p"])
+        net.mos(f"mlna{bit}", "nmos", oa, ob, s_node, "vss", sense["latch_n"])
+        net.mos(f"mlnb{bit}", "nmos", ob, oa, s_node, "vss", sense["latch_n"])
+        net.mos(f"mtailn{bit}", "nmos", s_node, "sab", "vss", "vss", latch_tail)
 
-        # output latch, holds dout while both outputs are reset
-        net.nor(f"glatch{bit}", oa, f"doutn{bit}", f"dout[{bit}]", *sizes.nor)
-        net.nor(f"glatchb{bit}", ob, f"dout[{bit}]", f"doutn{bit}", *sizes.nor)
+        # output latch, set by the falling output and holding dout while both are high
+        net.nand(f"glatch{bit}", ob, f"doutn{bit}", f"dout[{bit}]", *sizes.nand)
+        net.nand(f"glatchb{bit}", oa, f"dout[{bit}]", f"doutn{bit}", *sizes.nand)
 
     columns = sizes.groups * sizes.bits
     ports = [f"col_en[{group}]" for group in range(sizes.groups)] + ["pre_n", "rd", "wr", "sae"]

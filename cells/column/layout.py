@@ -134,14 +134,15 @@ class Column:
                       strong(f"idownb{bit}", f"upn{bit}", f"downb{bit}"),
                       nand(f"gupb{bit}", "wr", f"dinn{bit}", f"upbn{bit}", *sizes.nand, length),
                       strong(f"idown{bit}", f"upbn{bit}", f"down{bit}")]
-        latch = [strong("isae", "sae", "saen")]
+        latch = [Stage("isae", "sae", "saen", *sizes.sense["enable"], length),
+                 Stage("ilatch", "saen", "sab", *sizes.sense["enable"], length)]
         write_p, write_fingers = sizes.write[:2]
         for bit in range(sizes.bits):
             latch += [Stage(f"mwup{bit}", f"upn{bit}", f"dbl{bit}", write_p, write_fingers, 0, 0, length),
                       Stage(f"mwupb{bit}", f"upbn{bit}", f"dblb{bit}", write_p, write_fingers, 0, 0, length)]
         for bit in range(sizes.bits):
-            latch += [nor(f"glatch{bit}", f"oa{bit}", f"doutn{bit}", f"dout[{bit}]", *sizes.nor, length),
-                      nor(f"glatchb{bit}", f"ob{bit}", f"dout[{bit}]", f"doutn{bit}", *sizes.nor, length)]
+            latch += [nand(f"glatch{bit}", f"ob{bit}", f"doutn{bit}", f"dout[{bit}]", *sizes.nand, length),
+                      nand(f"glatchb{bit}", f"oa{bit}", f"dout[{bit}]", f"doutn{bit}", *sizes.nand, length)]
         return {"s1": decode[0] + decode[1], "s2": decode[2] + decode[3], "s3": pulse, "s4": write, "s5": latch}
 
     # sense and write devices
@@ -172,18 +173,23 @@ class Column:
         tail, tail_fingers = sense["tail"]
         width, fingers = sense["input"]
         n, n_fingers = sizes.write[2:]
+        latch_tail, latch_fingers = sense["latch_tail"]
+        release, release_fingers = sense["release"]
         for bit in range(sizes.bits):
-            t, xa, xb, oa, ob = (f"{node}{bit}" for node in ("tail", "xa", "xb", "oa", "ob"))
+            t, fa, fb, oa, ob, node = (f"{name}{bit}" for name in ("tail", "fa", "fb", "oa", "ob", "latch"))
             dbl, dblb = f"dbl{bit}", f"dblb{bit}"
             sense_p += [(f"mtail{bit}", "saen", _alternate("vdd", t, tail_fingers), tail, length, "vdd"),
-                        (f"mina{bit}", dbl, _alternate(xa, t, fingers), width, sense["input_length"], "vdd"),
-                        (f"minb{bit}", dblb, _alternate(xb, t, fingers), width, sense["input_length"], "vdd"),
-                        (f"mxpa{bit}", ob, (xa, oa), sense["cross_p"], length, "vdd"),
-                        (f"mxpb{bit}", oa, (ob, xb), sense["cross_p"], length, "vdd")]
-            sense_n += [(f"mxna{bit}", ob, (oa, "vss"), sense["cross_n"], length, "vss"),
-                        (f"mxnb{bit}", oa, ("vss", ob), sense["cross_n"], length, "vss")]
-            sense_n += [(f"mrst{node}", "saen", (node, "vss"), sense["reset"], length, "vss")
-                        for node in (oa, ob, xa, xb)]
+                        (f"mina{bit}", dbl, _alternate(fa, t, fingers), width, sense["input_length"], "vdd"),
+                        (f"minb{bit}", dblb, _alternate(fb, t, fingers), width, sense["input_length"], "vdd"),
+                        (f"mrela{bit}", fa, _alternate("vdd", oa, release_fingers), release, length, "vdd"),
+                        (f"mlpa{bit}", ob, ("vdd", oa), sense["latch_p"], length, "vdd"),
+                        (f"mlpb{bit}", oa, (ob, "vdd"), sense["latch_p"], length, "vdd"),
+                        (f"mrelb{bit}", fb, _alternate("vdd", ob, release_fingers), release, length, "vdd")]
+            sense_n += [(f"mrstfa{bit}", "saen", (fa, "vss"), sense["reset"], length, "vss"),
+                        (f"mrstfb{bit}", "saen", ("vss", fb), sense["reset"], length, "vss"),
+                        (f"mlna{bit}", ob, (oa, node), sense["latch_n"], length, "vss"),
+                        (f"mtailn{bit}", "sab", _alternate("vss", node, latch_fingers), latch_tail, length, "vss"),
+                        (f"mlnb{bit}", oa, (node, ob), sense["latch_n"], length, "vss")]
             write_n += [(f"mwdown{bit}", f"down{bit}", _alternate("vss", dbl, n_fingers), n, length, "vss"),
                         (f"mwdownb{bit}", f"downb{bit}", _alternate("vss", dblb, n_fingers), n, length, "vss"),
                         (f"mddt{bit}", "pulse", (dbl, "vss"), sizes.data_discharge, length, "vss"),

@@ -67,6 +67,7 @@ class ColumnError(Exception):
 @dataclass(frozen=True)
 class Write:
     fall: float
+    drive: float
     held: float
     unwritten: int
 
@@ -178,7 +179,7 @@ def write_level(corner):
 
 
 def write_run(waves, supply, level, name="column_write"):
-    """(fall, held, unwritten) of one write, in s, V and cells, the worst of the two bits."""
+    """Figures of one write of both bits, the worst of the two; every time in s."""
     check_supply(waves, supply, name)
     time = waves[TIME]
     start = edge(waves, "v(wr)", supply / 2, True, time[0], name)
@@ -188,11 +189,13 @@ def write_run(waves, supply, level, name="column_write"):
         raise ColumnError(f"{name}: wr rises at {start * 1e9:.6g} ns, before the precharge is off "
                           f"at {off * 1e9:.6g} ns")
     wordline = edge(waves, "v(wl0)", WORDLINE_HALF * supply, True, time[0], name)
+    if wordline <= start:
+        raise ColumnError(f"{name}: WL rises at {wordline * 1e9:.6g} ns, not after wr at {start * 1e9:.6g} ns")
     stop = edge(waves, "v(wl0)", WORDLINE_HALF * supply, False, wordline, name)
     if stop >= time[-1]:
         raise ColumnError(f"{name}: the run ends with the write pulse")
 
-    falls, helds, unwritten = [], [], 0
+    falls, drives, helds, unwritten = [], [], [], 0
     for bit in BITS:
         data = logic(float(np.interp(start, time, waves[bit.din])), supply)
         if data is None:
@@ -205,18 +208,31 @@ def write_run(waves, supply, level, name="column_write"):
         if np.interp(start, time, waves[written]) < level:
             raise ColumnError(f"{name}: {written} is below the write level of {level * 1e3:.4g} mV "
                               f"before wr rises")
-        fall = crossing(*window(time, waves[written], start, stop), level, False, start)
-        if fall is None:
-            lowest = float(window(time, waves[written], start, stop)[1].min())
-            raise ColumnError(f"{name}: {written} stays above the write level of {level * 1e3:.4g} mV "
-                              f"during the pulse, down to {lowest * 1e3:.4g} mV")
-        falls.append(fall - start)
-        helds.append(float(window(time, waves[other], start, stop)[1].min()))
+
+        # the driver must bring the line down before WL opens the cell
+        drive = crossing(time, waves[written], level, False, start)
+        if drive is None:
+            raise ColumnError(f"{name}: {written} never falls below the write level of {level * 1e3:.4g} mV "
+                              f"after wr rises")
+        if drive >= wordline:
+            raise ColumnError(f"{name}: {written} falls below the write level of {level * 1e3:.4g} mV at "
+                              f"{drive * 1e9:.6g} ns, after WL rises at {wordline * 1e9:.6g} ns")
+        drives.append(drive - start)
+
+        # The written cell fights the driver once WL is up and can lift the line over the level
+        # again, so fall counts from WL until the line stays below the level to the pulse end.
+        pulse_time, pulse_level = window(time, waves[written], wordline, stop)
+        below = settled(pulse_time, pulse_level, -math.inf, level)
+        if below is None:
+            raise ColumnError(f"{name}: {written} ends the pulse at {pulse_level[-1] * 1e3:.4g} mV, above "
+                              f"the write level of {level * 1e3:.4g} mV")
+        falls.append(below - wordline)
+        helds.append(float(window(time, waves[other], wordline, stop)[1].min()))
 
         true, complement = bit.storage
         if logic(waves[true][-1], supply) != data or logic(waves[complement][-1], supply) != 1 - data:
             unwritten += 1
-    return max(falls), min(helds), unwritten
+    return Write(fall=max(falls), drive=max(drives), held=min(helds), unwritten=unwritten)
 
 
 def write_figures(runs, supply, level, names=None):
@@ -224,9 +240,10 @@ def write_figures(runs, supply, level, names=None):
     if not runs:
         raise ColumnError("no write runs")
     results = [write_run(waves, supply, level, name) for waves, name in zip(runs, names)]
-    return Write(fall=max(result[0] for result in results),
-                 held=min(result[1] for result in results),
-                 unwritten=sum(result[2] for result in results))
+    return Write(fall=max(result.fall for result in results),
+                 drive=max(result.drive for result in results),
+                 held=min(result.held for result in results),
+                 unwritten=sum(result.unwritten for result in results))
 
 
 def read_run(waves, supply, name="column_read"):
@@ -323,6 +340,7 @@ def main(arguments=None):
             result = write_figures(runs, supply, level, [str(path) for path in paths])
             lines = [
                 f"fall_ns = {nanoseconds(result.fall)}",
+                f"drive_ns = {nanoseconds(result.drive)}",
                 f"held_mv = {result.held * 1e3:.1f}",
                 f"unwritten = {result.unwritten}",
                 f"write_level_mv = {level * 1e3:.1f}",

@@ -29,8 +29,9 @@ def loads(columns=tuple(range(COLUMNS))):
     """Eight cells on the bitline pair of each listed column; row 0 takes wl0 and the others wlu,
     and every cell the CAL line of its group.
 
-    The deck sets row 0 of columns 0 and 4 and defines the parameter one, the value that those
-    cells hold. The other cells of both columns hold its complement, which leaks against a read.
+    The deck sets row 0 of columns 0 and 4 and defines the parameter one: xc0_0 holds one and
+    xc0_4 its complement. The other cells of each of both columns hold the complement of the
+    accessed cell there, which leaks against a read.
     """
     lines = [MARK]
     for row in range(ROWS):
@@ -43,7 +44,8 @@ def loads(columns=tuple(range(COLUMNS))):
             if column in (0, GROUPS):
                 if row != ACCESSED:
                     cell = f"xc{row}_{column}"
-                    lines.append(f".ic v({cell}.dn)={{(1-one)*vdd}} v({cell}.dnb)={{one*vdd}}")
+                    high, low = ("(1-one)", "one") if column == 0 else ("one", "(1-one)")
+                    lines.append(f".ic v({cell}.dn)={{{high}*vdd}} v({cell}.dnb)={{{low}*vdd}}")
                 continue
             high, low = ("dn", "dnb") if stored_high(row, column) else ("dnb", "dn")
             lines.append(f".ic v(xc{row}_{column}.{high})={{vdd}} v(xc{row}_{column}.{low})=0")
