@@ -15,9 +15,8 @@ vdin1 din1 0 0
 
 * The precharge ends at pre, rd starts the self-timed discharge at read and takes cal0 to VDD,
 * WL rises at wordline once the discharge is over, and sae latches dout at sense. The times suit
-* the extracted column at ss_cold, where pchn0 is off 10.5 ns after pre_n, the discharge runs from
-* 8 ns to 23.4 ns after rd. On the schematic dout settles 25 ns after sae there.
-.param edge=100p pre=1n read=5n wordline=32n sense=52n latch=40n
+* the extracted column at ss_cold, the slowest corner (timing table of the column page).
+.param edge=100p pre=1n read=15n wordline=52n sense=72n latch=100n
 .param stop={sense+latch}
 vpre pre_n 0 pulse(0 {vdd} {pre} {edge} {edge} 1u 2u)
 vrd rd 0 pulse(0 {vdd} {read} {edge} {edge} 1u 2u)

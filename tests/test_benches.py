@@ -189,14 +189,15 @@ REPORTED = {"swing": {"swing_mv"}}
 
 
 # benches of a block, with the cells that load it
-LOADS = {"wordline": {"bitcell8t"}, "cal": {"bitcell8t"}, "write_pulse_cal": {"cal_driver"}}
+LOADS = {"wordline": {"bitcell8t"}, "cal": {"bitcell8t"}, "write_pulse_cal": {"cal_driver"},
+         "sense": {"bitcell8t"}, "column_write": {"bitcell8t"}, "column_read": {"bitcell8t"}}
 
 
 @pytest.fixture(scope="session")
 def extracted_driver(extracted):
     netlists = {}
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    for cell in ("wl_driver", "cal_driver"):
+    for cell in ("wl_driver", "cal_driver", "column"):
         netlists[cell] = ROOT / "build" / "extracted" / f"{cell}.spice"
         if not netlists[cell].is_file():
             subprocess.run(["signoff", "extract", "signoff/sram8t.toml", cell], cwd=ROOT, env=environment,
@@ -219,7 +220,7 @@ def test_each_deck_runs_alone(listed, tmp_path, extracted_driver):
     figures = run(text, netlist, folder)
     if "post" in listed:
         environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=f"{TT.vdd:g}",
-                           SIGNOFF_TEMP=f"{TT.temp:g}")
+                           SIGNOFF_TEMP=f"{TT.temp:g}", SIGNOFF_CORNER="tt")
         post = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", listed["post"]], cwd=ROOT, env=environment,
                               capture_output=True, text=True)
         assert post.returncode == 0, post.stderr

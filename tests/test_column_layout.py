@@ -64,6 +64,6 @@ def test_pulse_chain_must_be_odd(tmp_path):
 
 
 def test_sense_devices_that_do_not_fit_fail(tmp_path):
-    path = _sizes(tmp_path, "input = 2.00\ninput_fingers = 2", "input = 40.00\ninput_fingers = 20")
+    path = _sizes(tmp_path, "input = 2.00\ninput_fingers = 1", "input = 40.00\ninput_fingers = 20")
     with pytest.raises(ValueError, match="need .* nm of the 29440"):
         column.Column(path).device_strips()

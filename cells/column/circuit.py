@@ -21,8 +21,8 @@ class Sizes:
     data_discharge: int
     inverter: tuple
     strong: tuple
+    driver: tuple
     nand: tuple
-    nor: tuple
     pulse_stages: int
     pulse: tuple
     write: tuple
@@ -51,8 +51,8 @@ def load(path=SIZES):
         data_discharge=nm(line["data_discharge"], "data line discharge width"),
         inverter=(nm(logic["inverter"]["p"], "inverter p width"), nm(logic["inverter"]["n"], "inverter n width")),
         strong=fingered(logic["strong_inverter"], "strong inverter"),
+        driver=fingered(logic["driver"], "group line driver"),
         nand=(nm(logic["nand"]["p"], "nand p width"), nm(logic["nand"]["n"], "nand n width")),
-        nor=(nm(logic["nor"]["p"], "nor p width"), nm(logic["nor"]["n"], "nor n width")),
         pulse_stages=pulse["stages"],
         pulse=(nm(pulse["p"], "pulse p width"), nm(pulse["n"], "pulse n width"), nm(pulse["length"], "pulse length")),
         write=fingered(table["write"], "write driver"),
@@ -61,10 +61,8 @@ def load(path=SIZES):
             "input": fingered(sense, "sense input", ("input",)),
             "input_length": nm(sense["input_length"], "sense input length"),
             "reset": nm(sense["reset"], "sense reset width"),
-            "release": fingered(sense, "sense release", ("release",)),
-            "latch_p": nm(sense["latch_p"], "sense latch pmos width"),
-            "latch_n": nm(sense["latch_n"], "sense latch nmos width"),
-            "latch_tail": fingered(sense, "sense latch tail", ("latch_tail",)),
+            "cross_p": nm(sense["cross_p"], "sense cross pmos width"),
+            "cross_n": nm(sense["cross_n"], "sense cross nmos width"),
             "enable": fingered(sense["enable"], "sense enable inverter"),
         },
     )
@@ -109,14 +107,16 @@ def table(path=SIZES):
     net.nand("gpulse", "rdl", "rd", "pulsen", *sizes.nand)
     net.inverter("ipulse", "pulsen", "pulse", strong_p, strong_n)
 
-    # group decode
+    # group decode, whose lines run up to the bitline rows
+    driver_p, driver_n = sizes.driver[0] * sizes.driver[1], sizes.driver[2] * sizes.driver[3]
     for group in range(sizes.groups):
         enable = f"col_en[{group}]"
-        net.inverter(f"iseln{group}", enable, f"seln{group}", inv_p, inv_n)
-        net.inverter(f"isel{group}", f"seln{group}", f"sel{group}", inv_p, inv_n)
+        net.inverter(f"iseln{group}", enable, f"seln{group}", driver_p, driver_n)
+        net.inverter(f"isel{group}", f"seln{group}", f"sel{group}", driver_p, driver_n)
         net.nand(f"gpre{group}", "pre_n", enable, f"prex{group}", *sizes.nand)
-        net.inverter(f"ipre{group}", f"prex{group}", f"pchn{group}", inv_p, inv_n)
-        net.nor(f"gdis{group}", "pulsen", f"seln{group}", f"dis{group}", *sizes.nor)
+        net.inverter(f"ipre{group}", f"prex{group}", f"pchn{group}", driver_p, driver_n)
+        net.nand(f"gdis{group}", "pulse", enable, f"disn{group}", *sizes.nand)
+        net.inverter(f"idis{group}", f"disn{group}", f"dis{group}", driver_p, driver_n)
 
     # write drivers: wr with din high pulls dbl up and dblb down
     write_p = sizes.write[0] * sizes.write[1]
@@ -137,35 +137,30 @@ def table(path=SIZES):
         net.mos(f"mddt{bit}", "nmos", f"dbl{bit}", "pulse", "vss", "vss", sizes.data_discharge)
         net.mos(f"mddc{bit}", "nmos", f"dblb{bit}", "pulse", "vss", "vss", sizes.data_discharge)
 
-    # Sense amplifiers of two stages. The pmos inputs charge fa and fb from ground, faster on the
-    # lower data line, and the rising node releases its output of the nmos latch below, so ob falls
-    # when dbl lies above dblb. Both outputs are held at VDD while sae is low.
+    # Latch sense amplifiers with pmos inputs, reset to ground while sae is low. The input on the
+    # lower data line conducts more, so ob rises when dbl lies above dblb.
     sense = sizes.sense
     enable_p, enable_n = sense["enable"][0] * sense["enable"][1], sense["enable"][2] * sense["enable"][3]
     net.inverter("isae", "sae", "saen", enable_p, enable_n)
-    net.inverter("ilatch", "saen", "sab", enable_p, enable_n)
     tail = sense["tail"][0] * sense["tail"][1]
     width = sense["input"][0] * sense["input"][1]
-    latch_tail = sense["latch_tail"][0] * sense["latch_tail"][1]
-    release = sense["release"][0] * sense["release"][1]
     for bit in range(sizes.bits):
-        t, fa, fb, oa, ob, s_node = (f"{node}{bit}" for node in ("tail", "fa", "fb", "oa", "ob", "latch"))
+        t, xa, xb, oa, ob = (f"{node}{bit}" for node in ("tail", "xa", "xb", "oa", "ob"))
         net.mos(f"mtail{bit}", "pmos", t, "saen", "vdd", "vdd", tail)
-        net.mos(f"mina{bit}", "pmos", fa, f"dbl{bit}", t, "vdd", width, sense["input_length"])
-        net.mos(f"minb{bit}", "pmos", fb, f"dblb{bit}", t, "vdd", width, sense["input_length"])
-        net.mos(f"mrstfa{bit}", "nmos", fa, "saen", "vss", "vss", sense["reset"])
-        net.mos(f"mrstfb{bit}", "nmos", fb, "saen", "vss", "vss", sense["reset"])
-        net.mos(f"mrela{bit}", "pmos", oa, fa, "vdd", "vdd", release)
-        net.mos(f"mrelb{bit}", "pmos", ob, fb, "vdd", "vdd", release)
-        net.mos(f"mlpa{bit}", "pmos", oa, ob, "vdd", "vdd", sense["latch_p"])
-        net.mos(f"mlpb{bit}", "pmos", ob, oa, "vdd", "vdd", sense["latch_p"])
-        net.mos(f"mlna{bit}", "nmos", oa, ob, s_node, "vss", sense["latch_n"])
-        net.mos(f"mlnb{bit}", "nmos", ob, oa, s_node, "vss", sense["latch_n"])
-        net.mos(f"mtailn{bit}", "nmos", s_node, "sab", "vss", "vss", latch_tail)
+        net.mos(f"mina{bit}", "pmos", xa, f"dbl{bit}", t, "vdd", width, sense["input_length"])
+        net.mos(f"minb{bit}", "pmos", xb, f"dblb{bit}", t, "vdd", width, sense["input_length"])
+        net.mos(f"mxpa{bit}", "pmos", oa, ob, xa, "vdd", sense["cross_p"])
+        net.mos(f"mxpb{bit}", "pmos", ob, oa, xb, "vdd", sense["cross_p"])
+        net.mos(f"mxna{bit}", "nmos", oa, ob, "vss", "vss", sense["cross_n"])
+        net.mos(f"mxnb{bit}", "nmos", ob, oa, "vss", "vss", sense["cross_n"])
+        for node in (oa, ob, xa, xb):
+            net.mos(f"mrst{node}", "nmos", node, "saen", "vss", "vss", sense["reset"])
 
-        # output latch, set by the falling output and holding dout while both are high
-        net.nand(f"glatch{bit}", ob, f"doutn{bit}", f"dout[{bit}]", *sizes.nand)
-        net.nand(f"glatchb{bit}", oa, f"dout[{bit}]", f"doutn{bit}", *sizes.nand)
+        # output latch, set through the inverted outputs and holding dout while both are reset
+        net.inverter(f"ioa{bit}", oa, f"oan{bit}", inv_p, inv_n)
+        net.inverter(f"iob{bit}", ob, f"obn{bit}", inv_p, inv_n)
+        net.nand(f"glatch{bit}", f"obn{bit}", f"doutn{bit}", f"dout[{bit}]", *sizes.nand)
+        net.nand(f"glatchb{bit}", f"oan{bit}", f"dout[{bit}]", f"doutn{bit}", *sizes.nand)
 
     columns = sizes.groups * sizes.bits
     ports = [f"col_en[{group}]" for group in range(sizes.groups)] + ["pre_n", "rd", "wr", "sae"]

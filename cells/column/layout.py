@@ -6,7 +6,7 @@ from nousel.bitcell import snap
 from nousel.layout import CellLayout
 from nousel.route import ENDCAP, WIRE_PITCH, Pin, channel_height, route
 from nousel.rows import POLY_HALF, Device, draw_rows
-from nousel.strip import HALF_WIRE, RAIL_VIA, Stage, draw_strip, join_all, nand, nor, stubs, strip_pins, vertical
+from nousel.strip import HALF_WIRE, RAIL_VIA, Stage, draw_strip, join_all, nand, stubs, strip_pins, vertical
 from nousel.tech.rules import rule
 from nousel.templates import via1
 
@@ -19,6 +19,8 @@ SLOT = WIRE_PITCH
 PORT = 400
 SUPPLY_X = {"vss": 300, "vdd": 800}
 LEAST_CHANNEL = 1000
+
+QUIET = {"dbl0", "dblb0", "dbl1", "dblb1"}
 
 # nets that run inside a strip from a stage to the next
 JOINS = {"rdd0", "rdd1", "rdd2", "rdd3", "rdl"}
@@ -104,14 +106,18 @@ class Column:
         def inverter(name, a, y):
             return Stage(name, a, y, inv_p, 1, inv_n, 1, length)
 
+        def driver(name, a, y):
+            return Stage(name, a, y, *sizes.driver, length)
+
         decode = []
         for group in range(sizes.groups):
             enable = f"col_en[{group}]"
-            decode.append([inverter(f"iseln{group}", enable, f"seln{group}"),
-                           inverter(f"isel{group}", f"seln{group}", f"sel{group}"),
+            decode.append([driver(f"iseln{group}", enable, f"seln{group}"),
+                           driver(f"isel{group}", f"seln{group}", f"sel{group}"),
                            nand(f"gpre{group}", "pre_n", enable, f"prex{group}", *sizes.nand, length),
-                           inverter(f"ipre{group}", f"prex{group}", f"pchn{group}"),
-                           nor(f"gdis{group}", "pulsen", f"seln{group}", f"dis{group}", *sizes.nor, length)])
+                           driver(f"ipre{group}", f"prex{group}", f"pchn{group}"),
+                           nand(f"gdis{group}", "pulse", enable, f"disn{group}", *sizes.nand, length),
+                           driver(f"idis{group}", f"disn{group}", f"dis{group}")])
         p, n, delay = sizes.pulse
         pulse = []
         previous = "rd"
@@ -134,15 +140,15 @@ class Column:
                       strong(f"idownb{bit}", f"upn{bit}", f"downb{bit}"),
                       nand(f"gupb{bit}", "wr", f"dinn{bit}", f"upbn{bit}", *sizes.nand, length),
                       strong(f"idown{bit}", f"upbn{bit}", f"down{bit}")]
-        latch = [Stage("isae", "sae", "saen", *sizes.sense["enable"], length),
-                 Stage("ilatch", "saen", "sab", *sizes.sense["enable"], length)]
+        latch = [Stage("isae", "sae", "saen", *sizes.sense["enable"], length)]
         write_p, write_fingers = sizes.write[:2]
         for bit in range(sizes.bits):
             latch += [Stage(f"mwup{bit}", f"upn{bit}", f"dbl{bit}", write_p, write_fingers, 0, 0, length),
                       Stage(f"mwupb{bit}", f"upbn{bit}", f"dblb{bit}", write_p, write_fingers, 0, 0, length)]
         for bit in range(sizes.bits):
-            latch += [nand(f"glatch{bit}", f"ob{bit}", f"doutn{bit}", f"dout[{bit}]", *sizes.nand, length),
-                      nand(f"glatchb{bit}", f"oa{bit}", f"dout[{bit}]", f"doutn{bit}", *sizes.nand, length)]
+            latch += [inverter(f"ioa{bit}", f"oa{bit}", f"oan{bit}"), inverter(f"iob{bit}", f"ob{bit}", f"obn{bit}"),
+                      nand(f"glatch{bit}", f"obn{bit}", f"doutn{bit}", f"dout[{bit}]", *sizes.nand, length),
+                      nand(f"glatchb{bit}", f"oan{bit}", f"dout[{bit}]", f"doutn{bit}", *sizes.nand, length)]
         return {"s1": decode[0] + decode[1], "s2": decode[2] + decode[3], "s3": pulse, "s4": write, "s5": latch}
 
     # sense and write devices
@@ -173,23 +179,18 @@ class Column:
         tail, tail_fingers = sense["tail"]
         width, fingers = sense["input"]
         n, n_fingers = sizes.write[2:]
-        latch_tail, latch_fingers = sense["latch_tail"]
-        release, release_fingers = sense["release"]
         for bit in range(sizes.bits):
-            t, fa, fb, oa, ob, node = (f"{name}{bit}" for name in ("tail", "fa", "fb", "oa", "ob", "latch"))
+            t, xa, xb, oa, ob = (f"{name}{bit}" for name in ("tail", "xa", "xb", "oa", "ob"))
             dbl, dblb = f"dbl{bit}", f"dblb{bit}"
             sense_p += [(f"mtail{bit}", "saen", _alternate("vdd", t, tail_fingers), tail, length, "vdd"),
-                        (f"mina{bit}", dbl, _alternate(fa, t, fingers), width, sense["input_length"], "vdd"),
-                        (f"minb{bit}", dblb, _alternate(fb, t, fingers), width, sense["input_length"], "vdd"),
-                        (f"mrela{bit}", fa, _alternate("vdd", oa, release_fingers), release, length, "vdd"),
-                        (f"mlpa{bit}", ob, ("vdd", oa), sense["latch_p"], length, "vdd"),
-                        (f"mlpb{bit}", oa, (ob, "vdd"), sense["latch_p"], length, "vdd"),
-                        (f"mrelb{bit}", fb, _alternate("vdd", ob, release_fingers), release, length, "vdd")]
-            sense_n += [(f"mrstfa{bit}", "saen", (fa, "vss"), sense["reset"], length, "vss"),
-                        (f"mrstfb{bit}", "saen", ("vss", fb), sense["reset"], length, "vss"),
-                        (f"mlna{bit}", ob, (oa, node), sense["latch_n"], length, "vss"),
-                        (f"mtailn{bit}", "sab", _alternate("vss", node, latch_fingers), latch_tail, length, "vss"),
-                        (f"mlnb{bit}", oa, (node, ob), sense["latch_n"], length, "vss")]
+                        (f"mina{bit}", dbl, _alternate(xa, t, fingers), width, sense["input_length"], "vdd"),
+                        (f"minb{bit}", dblb, _alternate(xb, t, fingers), width, sense["input_length"], "vdd"),
+                        (f"mxpa{bit}", ob, (xa, oa), sense["cross_p"], length, "vdd"),
+                        (f"mxpb{bit}", oa, (ob, xb), sense["cross_p"], length, "vdd")]
+            sense_n += [(f"mxna{bit}", ob, (oa, "vss"), sense["cross_n"], length, "vss"),
+                        (f"mxnb{bit}", oa, ("vss", ob), sense["cross_n"], length, "vss")]
+            sense_n += [(f"mrst{node}", "saen", (node, "vss"), sense["reset"], length, "vss")
+                        for node in (oa, ob, xa, xb)]
             write_n += [(f"mwdown{bit}", f"down{bit}", _alternate("vss", dbl, n_fingers), n, length, "vss"),
                         (f"mwdownb{bit}", f"downb{bit}", _alternate("vss", dblb, n_fingers), n, length, "vss"),
                         (f"mddt{bit}", "pulse", (dbl, "vss"), sizes.data_discharge, length, "vss"),
@@ -337,17 +338,23 @@ class Column:
         wanted = {net: sum(sum(xs) for xs in found.values()) // sum(len(xs) for xs in found.values())
                   for net, found in seen.items() if len(found) > 1}
         order = sorted(wanted, key=lambda net: (wanted[net], net))
+
+        # the data lines are the sense nodes, so a free slot on each side keeps other drops off them
+        def gap(index):
+            quiet = {order[index], order[index + 1]} & QUIET
+            return 2 * SLOT if quiet else SLOT
+
         xs = []
-        for net in order:
+        for index, net in enumerate(order):
             x = snap(max(wanted[net], STRIP_START))
-            if xs and x < xs[-1] + SLOT:
-                x = xs[-1] + SLOT
+            if xs and x < xs[-1] + gap(index - 1):
+                x = xs[-1] + gap(index - 1)
             xs.append(x)
         excess = xs[-1] - (self.width - SLOT) if xs else 0
         if excess > 0:
             xs = [x - excess for x in xs]
             for index in range(len(xs) - 2, -1, -1):
-                xs[index] = min(xs[index], xs[index + 1] - SLOT)
+                xs[index] = min(xs[index], xs[index + 1] - gap(index))
         if xs and xs[0] < STRIP_START:
             raise ValueError(f"{len(xs)} metal4 drops do not fit the block of {self.width} nm")
         return dict(zip(order, xs))

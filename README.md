@@ -14,6 +14,7 @@ Nousel is a Python library of layout primitives for the IHP SG13G2 process, buil
 | array4x4_8t, array4x4_6t | build/gds/CELL.gds | build/netlist/CELL.spice |
 | wl_driver | build/gds/wl_driver.gds | build/netlist/wl_driver.spice, with the n-well element of vppn in build/netlist/wl_driver_wells.spice |
 | cal_driver | build/gds/cal_driver.gds | build/netlist/cal_driver.spice, with the isolbox element of its isolated p-well in build/netlist/cal_driver_wells.spice |
+| column | build/gds/column.gds | build/netlist/column.spice |
 
 | command | does |
 |---|---|
@@ -83,7 +84,7 @@ The project imports laygo2, klayout (the PyPI module `klayout.db`), numpy, scipy
 
 | path | contents |
 |---|---|
-| nousel/ | the library: technology (layers, rules, grids), laygo2 templates (MOS rows, taps, guard rings, the isolated well, the MIM capacitor, the array placer), the strip of CMOS stages (nousel/strip.py), the channel router (nousel/route.py), the n-well and isolated-well junction elements (nousel/wells.py), the own rule scripts (nousel/rules), GDS export, netlist rendering, the post scripts of the benches (SNM, N-curve, write trip, read window, Vmin, subthreshold swing), the sizing study, the Monte Carlo, the hand figures of both boosts (nousel/analysis/boost.py, calboost.py), the fault report (nousel/faults), the 6T against 8T comparison and the build entry point |
+| nousel/ | the library: technology (layers, rules, grids), laygo2 templates (MOS rows, taps, guard rings, the isolated well, the MIM capacitor, the array placer), the strip of CMOS stages (nousel/strip.py), the device rows (nousel/rows.py), the channel router (nousel/route.py), the n-well and isolated-well junction elements (nousel/wells.py), the own rule scripts (nousel/rules), GDS export, netlist rendering and the gate helpers of the block schematics (nousel/netlist/gates.py), the post scripts of the benches (SNM, N-curve, write trip, read window, Vmin, subthreshold swing), the sizing study, the Monte Carlo, the hand figures of both boosts (nousel/analysis/boost.py, calboost.py), the fault report (nousel/faults), the 6T against 8T comparison and the build entry point |
 | cells/ | one generator for each cell, each with the size table (sizes.toml) that both its layout and its schematic are made from |
 | benches/ | ngspice testbenches and their .spiceinit |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
