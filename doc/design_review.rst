@@ -464,3 +464,24 @@ missing part.
      - None in the driver: the level is within 6 % of the ideal, and the miss comes from the
        cell's slow resolution at SS -40 C (N6).
      - Row write_pulse_cal (stretch), listed as nousel:unmet:write_pulse_cal.
+   * - N29
+     - The sense amplifier of the column block does not decide 50 mV reliably. In scratch runs
+       on the extracted column, 40 mismatch samples gave 0 to 2 wrong decisions of 6 at tt and
+       6 of 6 at SS -40 C, and a whole read at SS -40 C read wrong with 108.8 mV at sae. The
+       data lines couple to saen and to the outputs through the channel wiring (3.9 fF from
+       dbl0 to saen before the Metal4 drops of the data lines were kept a slot apart), and
+       the kickback leaves 15 to 35 mV of the input.
+     - serious
+     - The data line drops now keep a free slot on each side. A two-stage amplifier (PMOS input
+       stage releasing an NMOS latch) was tried and dropped, because its offset made it repeat
+       one decision. Not fixed yet: the amplifier must be placed beside the data lines, away
+       from the logic, or isolated from them before it fires.
+     - Rows sense_decisions and column_read (stretch), listed as nousel:unmet:sense and
+       nousel:unmet:column_read.
+   * - N30
+     - The pass gates barely conduct once a data line nears ground at SS -40 C, so the
+       bitline discharge left the data lines near 325 mV and charge sharing lifted the
+       bitline again after the pulse (scratch run of column_read on the extracted column).
+     - serious
+     - Each data line has its own discharge NMOS on the same pulse.
+     - Bench column_read (figure discharge_ns) and tests/test_readswing.py.

@@ -37,7 +37,7 @@ The Makefile exports `PDK_ROOT` (default /opt/pdk) and sets `PDK=ihp-sg13g2` for
 | configuration | covers |
 |---|---|
 | signoff/primitives.toml | one stand-alone instance of each laygo2 template (prim_nmos, prim_pmos, prim_ptap, prim_ntap, prim_ptap_ring, prim_iso_nmos, prim_mim) and the mirrored 4 x 4 arrays of both bitcells through DRC and LVS |
-| signoff/sram8t.toml | bitcell8t and bitcell6t against the locked specification in signoff/sram8t.limits.toml, with the cell benches of benches/ and the project rows retention and access_slope (printed, no limit); the 4 x 4 arrays with the goal area_ratio_array4x4 (no bound), printed beside the locked area_ratio_8t_6t; the bootstrapped wordline driver wl_driver with the bench wordline (the stretch row wl_boost, the project row wl_boost_write and printed rows of its levels and timing); the capacitive negative CAL driver cal_driver with the bench cal (the stretch row cal_settle and printed rows of its timing, excursions and forward bias) and the bench write_pulse_cal (the project stretch row write_pulse_cal); the planted faults tap_spacing_cut (drc), p4_short and cal_wl_short (lvs) and pullup_4x (row write_margin), each a patch in tests/faults, and missing_guard_ring, a patch caught by the own guard_ring rule script |
+| signoff/sram8t.toml | bitcell8t and bitcell6t against the locked specification in signoff/sram8t.limits.toml, with the cell benches of benches/ and the project rows retention and access_slope (printed, no limit); the 4 x 4 arrays with the goal area_ratio_array4x4 (no bound), printed beside the locked area_ratio_8t_6t; the bootstrapped wordline driver wl_driver with the bench wordline (the stretch row wl_boost, the project row wl_boost_write and printed rows of its levels and timing); the capacitive negative CAL driver cal_driver with the bench cal (the stretch row cal_settle and printed rows of its timing, excursions and forward bias) and the bench write_pulse_cal (the project stretch row write_pulse_cal); the column block column with the benches sense, column_write and column_read (the project row column_write_fall and the stretch rows sense_decisions and column_read); the planted faults tap_spacing_cut (drc), p4_short and cal_wl_short (lvs) and pullup_4x (row write_margin), each a patch in tests/faults, and missing_guard_ring, a patch caught by the own guard_ring rule script |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is an open item, and open items remain on signoff/pending, a row each with its reason. Each run leaves its report and the logs of every tool in build/signoff/NAME/.
 
@@ -58,6 +58,9 @@ Each bench is a plain ngspice deck in benches/ that instantiates one cell by nam
 | wordline | wl_driver | boost_error_pct (row wl_boost), write_error_pct (row wl_boost_write) | the extracted driver with eight extracted bitcell8t on every wordline and the n-well element of vppn beside it; row 3 enabled for 50 ns, boost 1 ns later; the distance of the wordline from 1.3 VDD at the end of the 50 ns pulse and of a 10 ns write pulse, the peak, the rise time, the highest idle wordline and the droop of vppn (nousel.analysis.wordline); the cell lines are written by `python -m nousel.benches.wordline` |
 | cal | cal_driver | settle_error_pct (row cal_settle) | the extracted driver with two CAL lines of eight extracted bitcell8t on every group and the isolbox element of its isolated p-well beside it; a 30 ns read of group 0, then a write of group 0 whose 10 ns pulse starts 26 ns after wr rises, the other groups at ground; the distance of cal[0] from -0.9 VDD at the end of the pulse, the setup and kick times, the largest excursion of an unwritten CAL line, the rise of vn after the kick returns and the largest forward bias of the isolated well (nousel.analysis.cal); the cell lines are written by `python -m nousel.benches.cal` |
 | write_pulse_cal | 8T | margin_mv (row write_pulse_cal), cal_level_v | the cal bench's driver and loads write first and its CAL level at the end of the pulse is read; then the bisection of write_pulse runs on a separate cell with CAL at that level |
+| sense | column | wrong_decisions (row sense_decisions), resolve_ns | both sense amplifiers fed 50 mV near ground through floating bitlines with eight extracted bitcell8t, three sae cycles of alternating sign, 40 mismatch samples (nousel.analysis.sense) |
+| column_write | column | fall_ns (row column_write_fall), drive_ns, held_mv | a write of both bits of group 0 through the pass gates, wr 26 ns ahead of a 10 ns pulse of WL at 1.3 VDD and CAL at -0.9 VDD; the time for the written bitline to stay below the write_pulse level of the cell (nousel.analysis.column write) |
+| column_read | column | wrong (row column_read), swing_mv and the phase times | a whole read of one cell of each bit, both values, through precharge, discharge, wordline and sense amplifier (nousel.analysis.column read) |
 | swing | 8T | slope_n (row access_slope, printed), swing_mv | subthreshold swing of the access device N3: WL swept from 0 to 0.75 VDD with BL at ground and pn held near VDD by P1, least slope of log10 of the BL current over 30 mV windows (nousel.analysis.swing); read by the fault report |
 
 Every bench prints more than its figure (the read benches the time to 50 mV and the bitline ramp rate, for example), and signoff lists those values in its run folder. `make` prints the 6T against 8T comparison of the last run at every corner, and `make mc` runs the Monte Carlo of doc/mc.rst.
@@ -89,6 +92,6 @@ The project imports laygo2, klayout (the PyPI module `klayout.db`), numpy, scipy
 | benches/ | ngspice testbenches and their .spiceinit |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests and their cases, and the planted faults in tests/faults |
-| doc/ | design documents (layout library, stick diagrams, sizing, Monte Carlo, wordline driver, CAL driver, planted faults, design review) |
+| doc/ | design documents (layout library, stick diagrams, sizing, Monte Carlo, wordline driver, CAL driver, column circuits, planted faults, design review) |
 | build/ | everything that is built, never committed |
 | .ci/run | CI entry point |
