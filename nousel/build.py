@@ -9,9 +9,13 @@ from cells.cal_driver import layout as cal_driver
 from cells.column import circuit as column_circuit
 from cells.column import layout as column
 from cells.primitives import layout as primitives
+from cells.tile8x8 import circuit as tile_circuit
+from cells.tile8x8 import layout as tile8x8
 from cells.wl_driver import layout as wl_driver
-from nousel.netlist import write_cell, write_table
-from nousel.wells import isolated_well_shapes, nwell_shapes, write_isolbox_element, write_well_element
+from nousel.fill import fill
+from nousel.netlist import write_cell, write_hierarchy, write_table
+from nousel.wells import (isolated_well_shapes, isolbox_element, nwell_shapes, well_element, write_isolbox_element,
+                          write_well_element)
 
 BITCELLS = {"bitcell8t": bitcell8t, "bitcell6t": bitcell6t}
 
@@ -45,6 +49,17 @@ def build(out):
     write_table(column_circuit.table(), out / "netlist")
     column.build(out / "gds" / "column.gds")
     print("built column")
+    write_hierarchy(tile_circuit.hierarchy(), out / "netlist")
+    gds = out / "gds" / "tile8x8.gds"
+    tile = tile8x8.build(gds)
+    report = fill(gds, gds, "tile8x8", tile.keepouts())
+    print("\n".join(report.lines()))
+    wells = nwell_shapes(gds, "tile8x8", tile.well_probes)
+    shapes = isolated_well_shapes(gds, "tile8x8", tile.isolated_probe)
+    (out / "netlist" / "tile8x8_wells.spice").write_text(
+        well_element("vppn", "vss", wells, name="nwell_vppn")
+        + isolbox_element("vn", "vdd", "vss", shapes, name="isobox_vn"))
+    print("built tile8x8")
 
 
 def main():

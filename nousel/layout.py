@@ -36,8 +36,11 @@ class CellLayout:
         return instance
 
     def instance(self, cell, xy, transform="R0"):
-        """Another CellLayout placed as a subcell, which the export writes once."""
-        self.cells[cell.name] = cell.design
+        """Another CellLayout placed as a subcell, which the export writes once, with its own subcells."""
+        for name, design in {**cell.cells, cell.name: cell.design}.items():
+            if self.cells.get(name, design) is not design:
+                raise ValueError(f"two different cells are named {name} under {self.name}")
+            self.cells[name] = design
         instance = Instance(xy=np.asarray(xy), libname="nousel", cellname=cell.name, transform=transform,
                             name=self._name("c"))
         self.design.append(instance)

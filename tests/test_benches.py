@@ -205,13 +205,31 @@ def extracted_driver(extracted):
     return dict(extracted, **netlists)
 
 
-@pytest.mark.parametrize("listed", BENCHES_LISTED, ids=[listed["name"] for listed in BENCHES_LISTED])
-def test_each_deck_runs_alone(listed, tmp_path, extracted_driver):
+# The tile's deck simulates the whole extracted tile for several minutes, so it runs only in
+# signoff, in its own run folder at every corner; here its instances are checked.
+TILE_BENCHES = {"tile_smoke"}
+BENCHES_RUN = [listed for listed in BENCHES_LISTED if listed["name"] not in TILE_BENCHES]
+
+
+def deck_cells(listed):
     deck = ROOT / listed["deck"]
     instances = {line.split()[-1] for line in deck.read_text().splitlines() if line.lower().startswith("x")}
     cells = {row["cell"] for row in ROWS if row["figure"].split(".", 1)[0] == listed["name"]}
     assert len(cells) == 1, cells
     assert instances - LOADS.get(listed["name"], set()) == cells, instances
+    return deck, instances
+
+
+def test_tile_decks_hold_only_the_tile():
+    listed = [listed for listed in BENCHES_LISTED if listed["name"] in TILE_BENCHES]
+    assert {bench["name"] for bench in listed} == TILE_BENCHES
+    for bench in listed:
+        assert deck_cells(bench)[1] == {"tile8x8"}
+
+
+@pytest.mark.parametrize("listed", BENCHES_RUN, ids=[listed["name"] for listed in BENCHES_RUN])
+def test_each_deck_runs_alone(listed, tmp_path, extracted_driver):
+    deck, instances = deck_cells(listed)
 
     folder = tmp_path / listed["name"]
     netlist = tmp_path / "cells.spice"

@@ -171,6 +171,32 @@ def render_cell(table):
     return _env.get_template("cell.spice.j2").render(table=table, um=um)
 
 
+@dataclass(frozen=True)
+class Hierarchy:
+    """A cell made of instances of other cells, each (name, nets in the subcircuit's port order, subcircuit)."""
+
+    cell: str
+    ports: list
+    instances: list
+    source: str
+
+
+def render_hierarchy(block):
+    names = [name for name, _, _ in block.instances]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ValueError(f"{block.cell} names more than one instance {', '.join(repeated)}")
+    return _env.get_template("block.spice.j2").render(cell=block.cell, ports=block.ports,
+                                                      instances=block.instances, source=block.source)
+
+
+def write_hierarchy(block, out_dir):
+    out = Path(out_dir) / f"{block.cell}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(render_hierarchy(block))
+    return out
+
+
 def write_table(table, out_dir):
     out = Path(out_dir) / f"{table.cell}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)

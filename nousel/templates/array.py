@@ -91,6 +91,25 @@ def outline(route):
     return (x0 - h, y0 - v, x1 + h, y1 + v)
 
 
+def flat(layout, layer):
+    """Every shape of the layer in a CellLayout, flattened and merged."""
+    built = gds.build_layout(layout.design, cell_name=layout.name, cells=layout.cells)
+    top = built.cell(layout.name)
+    region = db.Region(top.begin_shapes_rec(built.layer(*gds_layer(layer))))
+    region.merge()
+    return region
+
+
+def fill_implants(layout):
+    """Implant and well gaps under their space rule filled, for placed cells that are clean on their own."""
+    # each cell is clean alone, so every gap under the rule lies between two cells
+    for layer, name in IMPLANT_SPACE.items():
+        gaps = flat(layout, layer).space_check(rule(name), False, db.Metrics.Projection)
+        for gap in gaps.polygons().each():
+            box = gap.bbox()
+            layout.rect(layer, box.left, box.bottom, box.right, box.top)
+
+
 class Array:
     """rows x columns copies of a drawn cell on its boundary pitch.
 
@@ -112,6 +131,7 @@ class Array:
         self.tracks = tracks_of(moved, self.pitch)
         self.layout = cell_layout.CellLayout(name or f"{cell.name}_{self.rows}x{self.columns}")
         self.routes = []
+        self.straps = {}
 
         self._place()
         self._fill_implants()
@@ -145,19 +165,10 @@ class Array:
         self.layout.rect("prBoundary", 0, 0, self.columns * width, self.rows * height)
 
     def _flat(self, layer):
-        layout = gds.build_layout(self.layout.design, cell_name=self.layout.name, cells=self.layout.cells)
-        top = layout.cell(self.layout.name)
-        region = db.Region(top.begin_shapes_rec(layout.layer(*gds_layer(layer))))
-        region.merge()
-        return region
+        return flat(self.layout, layer)
 
     def _fill_implants(self):
-        # the cell is clean on its own, so every gap under the rule lies between two cells
-        for layer, name in IMPLANT_SPACE.items():
-            gaps = self._flat(layer).space_check(rule(name), False, db.Metrics.Projection)
-            for gap in gaps.polygons().each():
-                box = gap.bbox()
-                self.layout.rect(layer, box.left, box.bottom, box.right, box.top)
+        fill_implants(self.layout)
 
     def _route(self, grid, start, end, net=None, layer=None):
         route = grid.route(mn=[grid.mn[list(start)], grid.mn[list(end)]], via_tag=[False, False])
@@ -204,7 +215,7 @@ class Array:
 
         # the bottom rail net is strapped at the left and the top one at the right. A strap keeps the
         # space rule from all metal of its layer except its own rails, which the rail routes reach.
-        straps = {}
+        straps = self.straps
         strap_width, space = (rule(name) for name in STRAP_RULES[layer])
         step = rule("grid")
         metal = self._flat(layer)
