@@ -60,7 +60,10 @@ missing part.
        the drawn isolated p-well and its n-well box (build/netlist/cal_driver_wells.spice),
        the bench cal includes it and Cb is sized with it. tests/test_wells.py compares the
        element's two junctions in ngspice with a hand calculation from the model constants and
-       tests/test_cal_driver.py the p-well area and perimeter with the drawn hole (N26).
+       tests/test_cal_driver.py the p-well area and perimeter with the drawn hole (N26). Tile:
+       the build writes both elements for the tile (build/netlist/tile8x8_wells.spice), the
+       bench tile_smoke includes them, and tests/test_tile.py checks that their areas and
+       perimeters add up to the drivers' own, and that a missing or doubled element shows.
    * - R4
      - The 8T NMOS row needs seven contacts in three diffusions, so a two-row 8T is 1.38
        times the 6T by width alone.
@@ -133,8 +136,9 @@ missing part.
        cores.
      - minor
      - The pattern bench is timed as soon as the tile exists and bounded to fit.
-     - Not built yet: CI wall time with the tile, step 7. This step's CI wall time is given
-       in its closing note.
+     - The bench tile_smoke prints run_s, the time of one run of the extracted tile, at each
+       corner (row tile_smoke_time). The pattern bench and its CI wall time on 2 cores come
+       with the next step, listed as nousel:bench:pattern.
    * - R12
      - A column half-selected cell storing dn = 1 leaks dn down while rd holds CAL at VDD, and
        when CAL returns the latch decides on what is left of dn minus dnb. A matched cell at
@@ -485,3 +489,22 @@ missing part.
      - serious
      - Each data line has its own discharge NMOS on the same pulse.
      - Bench column_read (figure discharge_ns) and tests/test_readswing.py.
+   * - N31
+     - The bottom rail of wl_driver and the top rail of the column block are both vdd ntap
+       rails. Abutted, their contact bars overlapped into bars of the wrong length and space
+       (CntB.a1, CntB.b, CntB.h1 in the first drc run of the tile).
+     - minor
+     - The column block sits 600 nm lower and three Metal1 jumpers join the two rails.
+     - drc of tile8x8 in signoff/sram8t.toml.
+   * - N32
+     - The tile must pass the kit's global density rules, which the blocks alone miss by far
+       (Activ 14.4 %, GatPoly 4.6 %, no TopMetal2), and Magic's extraction for this kit gives
+       the metal filler datatypes no capacitance, so kit-style fill would leave its coupling out
+       of the benches.
+     - serious
+     - nousel/fill.py fills each short layer to 2 % over its minimum, off the array, wl_driver
+       and the isolated well. Metal fill is drawn as floating drawing-layer squares, which
+       extraction sees.
+     - drc of tile8x8 with density = true in signoff/sram8t.toml; tests/test_fill.py; bench
+       tile_smoke on the filled, extracted tile.
+

@@ -247,6 +247,32 @@ inner nets of each copy carry its row and column (for example dn_r1_c2). Both ar
 signoff/primitives.toml and in signoff/sram8t.toml, where the goal area_ratio_array4x4 prints
 their area ratio beside the lone-cell ratio area_ratio_8t_6t.
 
+Floorplans
+----------
+
+A block of a larger cell is a ``Block`` (nousel/floorplan.py): a drawn CellLayout and the origin
+at which it is placed unrotated. It gives its pins and boundary moved to that origin, and the
+flattened shapes of one layer. ``check`` fails for a block whose origin is off the 5 nm placement
+grid and for two blocks whose boundaries overlap, naming them. ``join`` draws a straight wire
+between two points on a routing grid made of their own two tracks, and fails for a wire that is
+neither vertical nor horizontal or that has no length. ``free_spans`` gives the spans of centre y
+where a horizontal wire keeps its space from the shapes of a layer, from which a generator picks
+the rows of its stubs into a block. ``fill_implants`` (nousel/templates/array.py) fills the pSD
+and NWell gaps under their space rule that abutted blocks leave, as the array placer does
+between its cells. CellLayout.instance takes a placed cell's own subcells with it and fails when
+two different cells share a name.
+
+Fill
+----
+
+``fill`` (nousel/fill.py) adds fill to a built cell until each layer's density over the
+prBoundary meets the kit's minimum with 2 % to spare, never passing its maximum, and fails naming
+the layer when it cannot. Activ and GatPoly fill lie on their filler datatypes with the kit's
+AFil and GFil exclusions, and GatPoly fill may cover Activ fill. Metal fill is drawn as floating
+squares on the drawing layers, because Magic's extraction for this kit gives the filler datatypes
+no capacitance. Fill goes first where it keeps 1 um from the cell's wires and only then down to
+the filler spacing, and never into the keep-out boxes that the caller gives per layer.
+
 Rule scripts
 ------------
 

@@ -1,0 +1,198 @@
+8x8 tile
+========
+
+tile8x8 is the finished 8x8 tile: 64 bitcell8t in eight rows of eight columns, interleaved four
+to one into 32 words of 2 bits, with wl_driver at the left, cal_driver above and the column block
+below. Column k and column k+4 form group k and share the CAL line pair of group k. The generator
+cells/tile8x8/layout.py places the blocks and routes every connection between them on grids made
+from their own pin tracks (``join`` in nousel/floorplan.py). cells/tile8x8/circuit.py writes the
+schematic, a subcircuit of instances of the four cells, so that LVS matches the whole tile with
+no black box. ``python -m nousel.build`` then adds fill (nousel/fill.py) until every layer meets
+the kit's density rules, and writes the well elements of vppn and of the isolated well into
+build/netlist/tile8x8_wells.spice.
+
+.. image:: images/tile8x8.png
+   :width: 240
+
+The picture is rendered from build/gds/tile8x8.gds, fill included, by
+``python -m nousel.render build/gds/tile8x8.gds doc/images/tile8x8.png --width 480 --height 1600``
+with the kit's layer properties.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - port
+     - direction
+     - function
+   * - wl_en[7:0]
+     - in
+     - decoded row enable, one hot, active high (Metal2, left edge)
+   * - boost
+     - in
+     - wordline boost; rises 1 ns after the row enable and falls with it (Metal2, left edge)
+   * - col_en[3:0]
+     - in
+     - decoded column group, one hot, active high (Metal4 bus line at the left)
+   * - pre_n
+     - in
+     - precharge of the selected group to VDD, active low (Metal3, left edge)
+   * - rd
+     - in
+     - read: CAL of the selected group to VDD and the self-timed discharge of its bitlines
+       (Metal4 bus line)
+   * - wr
+     - in
+     - write: CAL of the selected group to NVGG after the CAL driver's setup, write drivers on
+       (Metal4 bus line)
+   * - sae
+     - in
+     - sense enable, the rising edge latches dout (Metal3, left edge)
+   * - din[1:0]
+     - in
+     - write data (Metal3, left edge)
+   * - dout[1:0]
+     - out
+     - read data, held until the next sae (Metal3, left edge)
+   * - vppn, vn
+     - inout
+     - the boosted node of wl_driver and the negative node of cal_driver, for the well elements
+       of a testbench only (Metal2 and Metal4 inside the drivers)
+   * - vdd, vss
+     - supply
+     - Metal4 bus lines at the left, 1 um wide
+
+Floorplan
+---------
+
+The array sits at the origin. wl_driver abuts its left edge, with its wordline outputs on the
+array's wordline tracks and its vss rails on the array's vss rails. cal_driver abuts the top
+edge with its eight CAL pins over the array's CAL tracks (group k over columns k and k+4), and
+the column block hangs below with its bitline pins on the array's bitline tracks. Both are
+placed by their first pin against the array's track, so that a block that moves its pins moves
+with them. The generator checks that every pin lies on its track, that every block origin is on
+the 5 nm placement grid and that no two block boundaries overlap, and names the blocks when one
+of these fails.
+
+The boost strips of wl_driver reach 7.165 um below the array, so the column block starts
+below them. The gap between the array and the column block holds only the bitline wires.
+The bottom rail of wl_driver and the top rail of the column are both vdd ntap rails. Abutted,
+their contact bars merged into bars that the kit's rules refuse, so they are kept 600 nm apart
+and joined by three Metal1 jumpers.
+
+The inputs that the CAL driver and the column block share (rd, wr and col_en) run on Metal4 lines
+left of wl_driver, one track (500 nm) apart, with Metal3 stubs to the left-edge pins of both
+blocks. vdd and vss run beside them on 1 um Metal4 lines, with three Metal3 stubs and vias down
+to the Metal2 supply line of each block and of wl_driver. The array's vss reaches the tile
+through the rails of wl_driver. Its vdd strap at the right runs down to the top rail of the column
+block on Metal1. The implant and well gaps that abutment leaves under pSD.b and NW.b are filled
+as in the array placer.
+
+Fill
+----
+
+The kit's density rules are global over the prBoundary: Activ 35 to 55 %, GatPoly at least
+15 %, Metal1 to Metal5 35 to 60 % and TopMetal1 and TopMetal2 25 to 70 %. Unfilled, the tile has
+14.4 % Activ, 4.6 % GatPoly, 5.7 to 19.4 % on Metal1 to Metal5, 17.8 % TopMetal1 and no
+TopMetal2. ``fill`` raises each layer that is short to 2 % above its minimum and never past its
+maximum, and raises an error naming a layer that cannot reach its minimum. Fill keeps off the
+array, wl_driver and the isolated well of cal_driver on every layer, and stays 1 um from the
+tile's wires where there is room, down to the filler rule spacing where there is not.
+
+Activ and GatPoly fill are drawn on their filler datatypes, with the exclusions of the kit's
+filler rules (AFil and GFil). Magic's extraction for this kit gives the metal filler datatypes
+no capacitance, so metal fill is drawn as floating squares on the drawing layers (1 to 5 um,
+TopMetal 5 to 10 um), kept MFil.c (0.42 um) or TM1Fil.c and TM2Fil.c (3 um) from other metal.
+Extraction therefore sees the fill as floating nets with their coupling, and the benches
+simulate the tile with it. Netgen drops the floating nets, so LVS is unchanged.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - part
+     - um2
+     - share
+   * - tile (prBoundary, 41.415 um by 149.38 um)
+     - 6186.6
+     - 100 %
+   * - array8x8 (64 bitcell8t)
+     - 576.7
+     - 9.3 %
+   * - column
+     - 2152.4
+     - 34.8 %
+   * - cal_driver
+     - 1221.9
+     - 19.8 %
+   * - wl_driver
+     - 382.3
+     - 6.2 %
+   * - bus, gaps and margins
+     - 1853.3
+     - 30.0 %
+   * - cal_driver's Cb (MIM, over the driver)
+     - 1043.2
+     - 16.9 %
+   * - wl_driver's Cb (MIM, over the driver)
+     - 51.8
+     - 0.8 %
+
+The areas are those of the block boundaries in the layout that ``python -m nousel.build``
+writes (commit fe88714), and signoff's figure tile8x8.area_um2, which counts the drawn extent,
+reads 6218.9 um2. The capacitors lie over their drivers, so their area is part of the drivers'
+and not added. The bus region, 7.63 um wide over the whole height, is the largest overhead
+after the column block, and it holds most of the Activ and GatPoly fill that the density rules
+ask for.
+
+The tile gives 96.7 um2 per bit, and the array alone 9.01 um2 per bit (2.67 um by 3.375 um).
+The kit's own SRAM macros (sg13g2_sram) give at most 3.26 um2 per bit in their arrays: their
+1024x64 and 2048x64 macros differ by 256 rows and 290.24 um of height (1.134 um a row), and their
+256x32 and 256x64 macros by 128 columns and 367.84 um of width (2.874 um a column, including the
+column circuits). bitcell8t thus takes at least 2.8 times the area of the kit's cell.
+
+Smoke test
+----------
+
+The bench tile_smoke writes one word (row 3, group 1: cells xc3_1 and xc3_5) and reads it back
+twice on the extracted tile with its own drivers and the well elements beside it: first bit 0
+high and bit 1 low, then the complement. The word starts as the complement of the first write
+and the other cells hold a checkerboard. The phases are those of the column block's timing table
+at SS -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - phase
+     - write (ns)
+     - read (ns)
+   * - pre_n rises (precharge off)
+     - 1
+     - 101
+   * - wr or rd rises
+     - 15
+     - 115
+   * - wl_en rises, boost 1 ns later
+     - 41
+     - 152
+   * - wl_en and boost fall
+     - 51
+     - 202
+   * - sae rises
+     -
+     - 172
+   * - wr falls, or rd, sae and pre_n fall
+     - 51 (pre_n at 71)
+     - 272
+
+The second pair repeats at 300 ns. nousel/analysis/tile.py checks the stored word when the next
+read starts and dout when sae falls, and prints ``wrong`` (row tile_smoke, at most 0), the two
+words read (read_1, read_2; -1 for an undecided dout) and ``run_s``, the time of one run from the
+writing of the deck to the writing of its data, for the CI budget of the pattern bench.

@@ -15,6 +15,7 @@ Nousel is a Python library of layout primitives for the IHP SG13G2 process, buil
 | wl_driver | build/gds/wl_driver.gds | build/netlist/wl_driver.spice, with the n-well element of vppn in build/netlist/wl_driver_wells.spice |
 | cal_driver | build/gds/cal_driver.gds | build/netlist/cal_driver.spice, with the isolbox element of its isolated p-well in build/netlist/cal_driver_wells.spice |
 | column | build/gds/column.gds | build/netlist/column.spice |
+| tile8x8 | build/gds/tile8x8.gds, with its density fill | build/netlist/tile8x8.spice (instances of the four cells), with the n-well element of vppn and the isolbox element of vn in build/netlist/tile8x8_wells.spice |
 
 | command | does |
 |---|---|
@@ -27,6 +28,8 @@ Nousel is a Python library of layout primitives for the IHP SG13G2 process, buil
 | `make fault-report` | rewrites doc/faults.rst from the last sign-off run of signoff/sram8t.toml in build/signoff/sram8t (its report.json, spec/values.csv and the run folders of the faults and of the bench swing) and, with DRAW=build/fault-draw/seed-N, from a finished draw; it fails when that run lacks the faults check, a fault or a figure |
 | `make fault-draw SEED=N COUNT=K` | builds, draws K layout faults with seed N from a fixed catalogue, plants each in a copy of the built GDS of bitcell8t or array4x4_8t, runs them with `signoff run build/fault-draw/seed-N/draw.toml --only faults` and writes build/fault-draw/seed-N/table.md and table.csv with the catching check or the class of each survivor (outside CI, a score that gates nothing; about a minute for 24 faults on 8 cores in the draw that doc/faults.rst names); it fails when signoff did not judge every fault |
 | `make clean` | removes build/ |
+| `python -m nousel.fill IN.gds OUT.gds --cell NAME` | adds density fill to a built cell until every layer meets the kit's density rules, and prints each layer's density before and after (the build runs it on tile8x8) |
+| `python -m nousel.render GDS PNG` | renders a layout with the kit's layer properties, as for the picture in doc/tile.rst |
 
 The Makefile exports `PDK_ROOT` (default /opt/pdk) and sets `PDK=ihp-sg13g2` for every recipe. `PDK` is assigned, not defaulted, because a machine may carry another kit in its environment. The project is not installed into the environment. Every command runs from the root of the checkout, where `python -m` finds nousel and cells, and plain `pytest` in the environment runs the same tests because pyproject.toml sets the test path and the import path.
 
@@ -37,7 +40,7 @@ The Makefile exports `PDK_ROOT` (default /opt/pdk) and sets `PDK=ihp-sg13g2` for
 | configuration | covers |
 |---|---|
 | signoff/primitives.toml | one stand-alone instance of each laygo2 template (prim_nmos, prim_pmos, prim_ptap, prim_ntap, prim_ptap_ring, prim_iso_nmos, prim_mim) and the mirrored 4 x 4 arrays of both bitcells through DRC and LVS |
-| signoff/sram8t.toml | bitcell8t and bitcell6t against the locked specification in signoff/sram8t.limits.toml, with the cell benches of benches/ and the project rows retention and access_slope (printed, no limit); the 4 x 4 arrays with the goal area_ratio_array4x4 (no bound), printed beside the locked area_ratio_8t_6t; the bootstrapped wordline driver wl_driver with the bench wordline (the stretch row wl_boost, the project row wl_boost_write and printed rows of its levels and timing); the capacitive negative CAL driver cal_driver with the bench cal (the stretch row cal_settle and printed rows of its timing, excursions and forward bias) and the bench write_pulse_cal (the project stretch row write_pulse_cal); the column block column with the benches sense, column_write and column_read (the project row column_write_fall and the stretch rows sense_decisions and column_read); the planted faults tap_spacing_cut (drc), p4_short and cal_wl_short (lvs) and pullup_4x (row write_margin), each a patch in tests/faults, and missing_guard_ring, a patch caught by the own guard_ring rule script |
+| signoff/sram8t.toml | bitcell8t and bitcell6t against the locked specification in signoff/sram8t.limits.toml, with the cell benches of benches/ and the project rows retention and access_slope (printed, no limit); the 4 x 4 arrays with the goal area_ratio_array4x4 (no bound), printed beside the locked area_ratio_8t_6t; the bootstrapped wordline driver wl_driver with the bench wordline (the stretch row wl_boost, the project row wl_boost_write and printed rows of its levels and timing); the capacitive negative CAL driver cal_driver with the bench cal (the stretch row cal_settle and printed rows of its timing, excursions and forward bias) and the bench write_pulse_cal (the project stretch row write_pulse_cal); the column block column with the benches sense, column_write and column_read (the project row column_write_fall and the stretch rows sense_decisions and column_read); the 8x8 tile tile8x8, judged with the kit's density rules, with the bench tile_smoke (the stretch row tile_smoke and its printed words and run time); the planted faults tap_spacing_cut (drc), p4_short and cal_wl_short (lvs) and pullup_4x (row write_margin), each a patch in tests/faults, and missing_guard_ring, a patch caught by the own guard_ring rule script |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is an open item, and open items remain on signoff/pending, a row each with its reason. Each run leaves its report and the logs of every tool in build/signoff/NAME/.
 
@@ -61,6 +64,7 @@ Each bench is a plain ngspice deck in benches/ that instantiates one cell by nam
 | sense | column | wrong_decisions (row sense_decisions), resolve_ns | both sense amplifiers fed 50 mV near ground through floating bitlines with eight extracted bitcell8t, three sae cycles of alternating sign, 40 mismatch samples (nousel.analysis.sense) |
 | column_write | column | fall_ns (row column_write_fall), drive_ns, held_mv | a write of both bits of group 0 through the pass gates, wr 26 ns ahead of a 10 ns pulse of WL at 1.3 VDD and CAL at -0.9 VDD; the time for the written bitline to stay below the write_pulse level of the cell (nousel.analysis.column write) |
 | column_read | column | wrong (row column_read), swing_mv and the phase times | a whole read of one cell of each bit, both values, through precharge, discharge, wordline and sense amplifier (nousel.analysis.column read) |
+| tile_smoke | tile8x8 | wrong (row tile_smoke), read_1, read_2, run_s | two writes and two reads of one word of the extracted tile with its own drivers and the well elements beside it, the stored word checked before each read and dout after each sae (nousel.analysis.tile) |
 | swing | 8T | slope_n (row access_slope, printed), swing_mv | subthreshold swing of the access device N3: WL swept from 0 to 0.75 VDD with BL at ground and pn held near VDD by P1, least slope of log10 of the BL current over 30 mV windows (nousel.analysis.swing); read by the fault report |
 
 Every bench prints more than its figure (the read benches the time to 50 mV and the bitline ramp rate, for example), and signoff lists those values in its run folder. `make` prints the 6T against 8T comparison of the last run at every corner, and `make mc` runs the Monte Carlo of doc/mc.rst.
@@ -87,11 +91,11 @@ The project imports laygo2, klayout (the PyPI module `klayout.db`), numpy, scipy
 
 | path | contents |
 |---|---|
-| nousel/ | the library: technology (layers, rules, grids), laygo2 templates (MOS rows, taps, guard rings, the isolated well, the MIM capacitor, the array placer), the strip of CMOS stages (nousel/strip.py), the device rows (nousel/rows.py), the channel router (nousel/route.py), the n-well and isolated-well junction elements (nousel/wells.py), the own rule scripts (nousel/rules), GDS export, netlist rendering and the gate helpers of the block schematics (nousel/netlist/gates.py), the post scripts of the benches (SNM, N-curve, write trip, read window, Vmin, subthreshold swing), the sizing study, the Monte Carlo, the hand figures of both boosts (nousel/analysis/boost.py, calboost.py), the fault report (nousel/faults), the 6T against 8T comparison and the build entry point |
+| nousel/ | the library: technology (layers, rules, grids), laygo2 templates (MOS rows, taps, guard rings, the isolated well, the MIM capacitor, the array placer), the strip of CMOS stages (nousel/strip.py), the device rows (nousel/rows.py), the channel router (nousel/route.py), block placement and straight joins on pin-track grids (nousel/floorplan.py), density fill (nousel/fill.py), layout pictures (nousel/render.py), the n-well and isolated-well junction elements (nousel/wells.py), the own rule scripts (nousel/rules), GDS export, netlist rendering and the gate helpers of the block schematics (nousel/netlist/gates.py), the post scripts of the benches (SNM, N-curve, write trip, read window, Vmin, subthreshold swing), the sizing study, the Monte Carlo, the hand figures of both boosts (nousel/analysis/boost.py, calboost.py), the fault report (nousel/faults), the 6T against 8T comparison and the build entry point |
 | cells/ | one generator for each cell, each with the size table (sizes.toml) that both its layout and its schematic are made from |
 | benches/ | ngspice testbenches and their .spiceinit |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests and their cases, and the planted faults in tests/faults |
-| doc/ | design documents (layout library, stick diagrams, sizing, Monte Carlo, wordline driver, CAL driver, column circuits, planted faults, design review) |
+| doc/ | design documents (layout library, stick diagrams, sizing, Monte Carlo, wordline driver, CAL driver, column circuits, 8x8 tile, planted faults, design review) |
 | build/ | everything that is built, never committed |
 | .ci/run | CI entry point |
