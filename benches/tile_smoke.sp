@@ -115,8 +115,9 @@ vdin1 din1 0 pwl(0 0 {pair-edge} 0 {pair} {vdd})
 
 * KLU instead of Sparse: each floating net of the metal fill couples many nets of the extracted
 * tile, and Sparse's factorization took 17 times as long for the same 350 time points (the first
-* 60 ns at tt, 525 s against 30 s). The largest time step is 0.2 ns; the 0.1 ns edges of the
-* sources are breakpoints.
+* 60 ns at tt, 525 s against 30 s). On the tile without fill both gave the same 12170 time
+* points and the same stored and dout waves to 0.1 mV. The largest time step is 0.2 ns; the
+* 0.1 ns edges of the sources are breakpoints.
 .option klu
 .tran 0.2n {2*pair}
 

@@ -196,3 +196,10 @@ The second pair repeats at 300 ns. nousel/analysis/tile.py checks the stored wor
 read starts and dout when sae falls, and prints ``wrong`` (row tile_smoke, at most 0), the two
 words read (read_1, read_2; -1 for an undecided dout) and ``run_s``, the time of one run from the
 writing of the deck to the writing of its data, for the CI budget of the pattern bench.
+
+The bench runs on ngspice's KLU solver. Each floating net of the metal fill couples many nets,
+and Sparse's factorization of the filled tile took 17 times as long for the same 350 time points
+(the first 60 ns at tt, 525 s against 30 s), so that a whole run did not end within signoff's
+30 minutes. On the tile without fill, at tt with 50 ps steps, KLU and Sparse gave the same 12170
+time points, the same words read, and stored and dout waves that agree to 0.1 mV (scratch runs of
+commit fe88714).
