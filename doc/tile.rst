@@ -197,6 +197,50 @@ read starts and dout when sae falls, and prints ``wrong`` (row tile_smoke, at mo
 words read (read_1, read_2; -1 for an undecided dout) and ``run_s``, the time of one run from the
 writing of the deck to the writing of its data, for the CI budget of the pattern bench.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16
+
+   * - corner
+     - wrong
+     - read_1
+     - read_2
+     - run_s
+   * - tt
+     - 0
+     - 1
+     - 2
+     - 128.3
+   * - ss_cold
+     - 2
+     - 0
+     - 0
+     - 146.2
+   * - ff_hot
+     - 0
+     - 1
+     - 2
+     - 129.5
+   * - sf
+     - 0
+     - 1
+     - 2
+     - 133.3
+   * - fs
+     - 0
+     - 1
+     - 2
+     - 131.8
+
+The figures come from scratch ``signoff sim`` runs of commit 009f313 on the filled, extracted
+tile, five at once on 8 cores beside other work, so the run times are upper bounds. Both writes
+store the word at every corner. At SS -40 C both reads give 0. The data lines are 84 mV apart
+with the right sign when sae rises, 20 ns after the wordline, but the latch of the sense
+amplifier does not regenerate within the 100 ns of the read (oa0 at 186 mV and ob0 at 340 mV
+when sae falls), which is the miss of the column block's own rows (design review N29). The row
+tile_smoke therefore stays a stretch row, listed as nousel:unmet:tile_smoke. The boosted node
+reaches 792 mV (1.32 VDD) during the read wordline at that corner.
+
 The bench runs on ngspice's KLU solver. Each floating net of the metal fill couples many nets,
 and Sparse's factorization of the filled tile took 17 times as long for the same 350 time points
 (the first 60 ns at tt, 525 s against 30 s), so that a whole run did not end within signoff's
