@@ -175,9 +175,6 @@ def main(arguments=None):
             lines.append(f"read_{number} = {-1 if cycle.found is None else cycle.found}")
         if folder is not None:
             lines.append(f"run_s = {run_seconds(folder):.1f}")
-    except TileError as error:
-        print(f"tile: {error}", file=sys.stderr)
-        return 1
     except ColumnError as error:
         print(f"tile: {error}", file=sys.stderr)
         return 1
