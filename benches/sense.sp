@@ -29,12 +29,13 @@ vwlu wlu 0 0
 * sae cycles
 * The first sae starts at first, then one every period, each high for sense. Ideal switches
 * hold the accessed bitline pairs at their levels for drive and let go lead before sae, so
-* that the kickback of the sense amplifier acts on the floating load. The discharge pulse
-* must have ended when the first drive starts (it ends at 18.6 ns at ss_cold on the
-* schematic). sae stays low for 20 ns between cycles, so that the sense amplifier has reset
-* before the next decision (in 6 ns at ss_cold on the schematic). An incomplete reset slows
-* or flips the next decision, which the alternating signs then catch.
-.param first=28n period=60n sense=40n drive=2n lead=1n cycles=3
+* that the kickback of the sense amplifier acts on the floating load. The discharge must
+* have ended when the first drive starts, and at ss_cold on the extracted column it ends
+* 32.5 ns after rd rises (18.6 ns on the schematic). sae stays low for 20 ns between cycles,
+* so that the sense amplifier has reset before the next decision (oa, ob and the tail are
+* below 10 mV 13 ns after sae falls at ss_cold on the extracted column). An incomplete reset
+* slows or flips the next decision, which the alternating signs then catch.
+.param first=48n period=60n sense=40n drive=2n lead=1n cycles=3
 .param low=0 swing=50m
 .csparam first={first}
 .csparam period={period}

@@ -84,13 +84,13 @@ Circuit
      - one NMOS on each data line, gate pulse (the inverse of pulsen), because the pass gates
        barely conduct once the data line is near ground
    * - sense amplifier
-     - a PMOS tail on saen, the PMOS input pair on dbl and dblb, a cross-coupled PMOS pair above
-       a cross-coupled NMOS pair, and four NMOS that hold the outputs oa and ob and the input
-       drains at ground while sae is low; the input on the lower data line conducts more, so ob
-       rises when dbl lies above dblb
+     - a PMOS tail on saen (4.0/0.13 in two fingers), the PMOS input pair on dbl and dblb
+       (2.0/0.26) and a cross-coupled PMOS pair (1.0/0.26) side by side from the tail to the
+       outputs oa and ob, a cross-coupled NMOS pair (2.0/0.13) from the outputs to ground, and
+       three NMOS that hold oa, ob and the tail at ground while sae is low; the input on the
+       lower data line conducts more, so ob rises when dbl lies above dblb
    * - output latch
-     - an inverter on each output and two cross-coupled nand gates, which hold dout while both
-       outputs are reset
+     - two cross-coupled nor gates on oa and ob, which hold dout while both outputs are reset
 
 Layout
 ------
@@ -125,13 +125,16 @@ sense and write devices, strips of CMOS stages (nousel/strip.py) for the logic, 
      - back to back on one ptap rail, the write NMOS moved along the row until channel K4
        below has no cyclic constraint
    * - logic strips s5 to s1 and channels K4, K2, K1
-     - sense enable, output latches and write PMOS (s5), write gates (s4), discharge pulse
+     - output latches and write PMOS (s5), sense enable and write gates (s4), discharge pulse
        and data inverters (s3), group decode (s2, s1)
 
 A net that has pins in more than one channel drops between them on Metal4. The inputs and
 outputs leave the left edge on Metal3, and vdd and vss run as Metal2 lines at the left edge
-over every rail. The bitlines pass every bitline row on Metal2, so no bitline leaves its track.
-The data lines stay above the logic, because they are the sense nodes.
+over every rail. The bitlines pass every bitline row on Metal2, so no bitline leaves its track
+and none needs a Metal4 drop. The data lines stay above the logic, because they are the sense
+nodes. Their drops and those of oa and ob keep a free Metal4 slot on each side, saen rises
+from strip s4 so that it does not run beside a data line, and the devices of the sense rows
+are ordered so that saen and the tail couple about equally to oa and ob.
 
 Timing
 ------
@@ -162,8 +165,8 @@ column_read and column_write (signoff sim) on the extracted column of commit fd1
      - 6.5 ns
      - the bench raises sae 20 ns after the wordline (108.8 mV)
    * - sae high, dout settled
-     - not met
-     - the sense amplifier does not resolve reliably at SS -40 C (nousel:unmet:sense)
+     - 13.7 ns
+     - sae stays high for 100 ns in the bench
    * - wr high, written bitline below the write level
      - 13.7 ns
      - the write pulse starts 26 ns after wr, the setup of the CAL driver
@@ -176,10 +179,25 @@ pulse. The written bitline is below the write level of the cell when the pulse s
 below it at every corner (fall_ns 0, against at most 2.5 ns), in scratch runs on the extracted
 column before commit fd1c4d1, whose write path is the same.
 
-The bench column_read reads both stored values of one cell of each bit. It reads right at tt,
-ff_hot, sf and fs, but wrong at SS -40 C. The bench sense feeds 50 mV near ground to both sense
-amplifiers over 40 mismatch samples, and its decisions go wrong in some samples at tt and in all
-at SS -40 C. The data lines couple to the internal nodes of the sense amplifier through the
-channel wiring, and the kickback when sae rises leaves 15 to 35 mV of the 50 mV, so the
-amplifier's offset and its slow regeneration at 0.6 V and SS -40 C decide. Both rows are listed
-as unmet (design review N29).
+The bench column_read reads both stored values of one cell of each bit, and reads right at
+every corner. The bench sense feeds 50 mV near ground to both sense amplifiers over 40 mismatch
+samples, and no sample decides wrong at any corner. sae to dout takes 3.8 ns at tt and 13.7 ns
+at SS -40 C. These figures come from scratch signoff sim runs of the amplifier above on the
+extracted column, which also gave fall_ns 0 for column_write at every corner.
+
+The first amplifier had its input pair, cross-coupled PMOS and tail in series. At SS -40 C both
+thresholds are near 0.5 V, so at 0.6 V the cross-coupled PMOS starved and the outputs stalled
+near 0.14 V and 0.33 V for about 30 ns, and in the tile they had not parted when sae fell.
+The present amplifier puts the inputs beside the cross-coupled PMOS, so that at most two
+devices lie in series, and resets the tail with the outputs, because charge left on the tail
+otherwise feeds the last winner and repeats its decision. The hand estimate of its offset from
+the kit's mismatch coefficients is about 8 mV sigma (input pair 4.3 mV, cross-coupled PMOS
+about 3 mV, NMOS pair about 6 mV after the gain ahead of it), so 50 mV is about 6 sigma, and
+at 25 mV 3 of 40 samples decide wrong at ff_hot. A sampled latch isolated from the data lines
+by NMOS switches passed on the schematic but decided wrong on the extracted layout, where its
+floating 25 fF nodes took about 40 mV of unequal coupling from the switch and enable lines
+(design review N29).
+
+The bench sense starts its first decision 48 ns after rd, because on the extracted column at
+SS -40 C the discharge ends 32.5 ns after rd, and a decision at 28 ns was taken while the
+discharge still pulled the data lines down.

@@ -476,12 +476,16 @@ missing part.
        dbl0 to saen before the Metal4 drops of the data lines were kept a slot apart), and
        the kickback leaves 15 to 35 mV of the input.
      - serious
-     - The data line drops now keep a free slot on each side. A two-stage amplifier (PMOS input
+     - The data line drops keep a free slot on each side. A two-stage amplifier (PMOS input
        stage releasing an NMOS latch) was tried and dropped, because its offset made it repeat
-       one decision. Not fixed yet: the amplifier must be placed beside the data lines, away
-       from the logic, or isolated from them before it fires.
-     - Rows sense_decisions and column_read (stretch), listed as nousel:unmet:sense and
-       nousel:unmet:column_read.
+       one decision, and a sampled latch behind NMOS switches was dropped because its floating
+       nodes took about 40 mV of unequal coupling on the extracted layout. The amplifier now has
+       its inputs beside the cross-coupled PMOS on one tail, so that at most two devices lie in
+       series, resets its tail with its outputs, and drives a nor latch; saen rises from another
+       strip and the sense rows are ordered for equal coupling to both outputs. The bench sense
+       also decided before the discharge had ended at SS -40 C, and now starts 48 ns after rd.
+     - Rows sense_decisions and column_read, binding since both are met at every corner on the
+       extracted column (Column circuits, Results), and row tile_smoke on the tile.
    * - N30
      - The pass gates barely conduct once a data line nears ground at SS -40 C, so the
        bitline discharge left the data lines near 325 mV and charge sharing lifted the

@@ -19,12 +19,17 @@ CELLS_ON_BITLINE = 16
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
+# A block deck runs for minutes, so a run counts as hung only after signoff's own 30 minutes; the
+# guard of the cell decks cut column_read at 300 s on a loaded machine.
+BLOCK_TIMEOUT = 1800
+
+
 def run(text, netlist, folder):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(netlist, folder / "cells.spice")
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     (folder / "run.sp").write_text(text)
-    simulate(Sample("bitcell8t", folder.name, None, None, folder))
+    simulate(Sample("bitcell8t", folder.name, None, None, folder), BLOCK_TIMEOUT)
     figures = {}
     for line in (folder / "run.log").read_text().splitlines():
         match = FIGURE.match(line)

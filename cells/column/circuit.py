@@ -62,7 +62,9 @@ def load(path=SIZES):
             "input_length": nm(sense["input_length"], "sense input length"),
             "reset": nm(sense["reset"], "sense reset width"),
             "cross_p": nm(sense["cross_p"], "sense cross pmos width"),
+            "cross_length": nm(sense["cross_length"], "sense cross pmos length"),
             "cross_n": nm(sense["cross_n"], "sense cross nmos width"),
+            "latch": (nm(sense["latch"]["p"], "output latch p width"), nm(sense["latch"]["n"], "output latch n width")),
             "enable": fingered(sense["enable"], "sense enable inverter"),
         },
     )
@@ -137,30 +139,30 @@ def table(path=SIZES):
         net.mos(f"mddt{bit}", "nmos", f"dbl{bit}", "pulse", "vss", "vss", sizes.data_discharge)
         net.mos(f"mddc{bit}", "nmos", f"dblb{bit}", "pulse", "vss", "vss", sizes.data_discharge)
 
-    # Latch sense amplifiers with pmos inputs, reset to ground while sae is low. The input on the
-    # lower data line conducts more, so ob rises when dbl lies above dblb.
+    # Latch sense amplifiers with pmos inputs on the tail beside the cross-coupled pmos, so that no
+    # more than two devices lie in series at 0.6 V. The input on the lower data line conducts more,
+    # so ob rises when dbl lies above dblb.
     sense = sizes.sense
     enable_p, enable_n = sense["enable"][0] * sense["enable"][1], sense["enable"][2] * sense["enable"][3]
     net.inverter("isae", "sae", "saen", enable_p, enable_n)
     tail = sense["tail"][0] * sense["tail"][1]
     width = sense["input"][0] * sense["input"][1]
     for bit in range(sizes.bits):
-        t, xa, xb, oa, ob = (f"{node}{bit}" for node in ("tail", "xa", "xb", "oa", "ob"))
+        t, oa, ob = (f"{node}{bit}" for node in ("tail", "oa", "ob"))
         net.mos(f"mtail{bit}", "pmos", t, "saen", "vdd", "vdd", tail)
-        net.mos(f"mina{bit}", "pmos", xa, f"dbl{bit}", t, "vdd", width, sense["input_length"])
-        net.mos(f"minb{bit}", "pmos", xb, f"dblb{bit}", t, "vdd", width, sense["input_length"])
-        net.mos(f"mxpa{bit}", "pmos", oa, ob, xa, "vdd", sense["cross_p"])
-        net.mos(f"mxpb{bit}", "pmos", ob, oa, xb, "vdd", sense["cross_p"])
+        net.mos(f"mina{bit}", "pmos", oa, f"dbl{bit}", t, "vdd", width, sense["input_length"])
+        net.mos(f"minb{bit}", "pmos", ob, f"dblb{bit}", t, "vdd", width, sense["input_length"])
+        net.mos(f"mxpa{bit}", "pmos", oa, ob, t, "vdd", sense["cross_p"], sense["cross_length"])
+        net.mos(f"mxpb{bit}", "pmos", ob, oa, t, "vdd", sense["cross_p"], sense["cross_length"])
         net.mos(f"mxna{bit}", "nmos", oa, ob, "vss", "vss", sense["cross_n"])
         net.mos(f"mxnb{bit}", "nmos", ob, oa, "vss", "vss", sense["cross_n"])
-        for node in (oa, ob, xa, xb):
+        # the tail is reset too, or its charge would feed the last winner through its cross pmos
+        for node in (oa, ob, t):
             net.mos(f"mrst{node}", "nmos", node, "saen", "vss", "vss", sense["reset"])
 
-        # output latch, set through the inverted outputs and holding dout while both are reset
-        net.inverter(f"ioa{bit}", oa, f"oan{bit}", inv_p, inv_n)
-        net.inverter(f"iob{bit}", ob, f"obn{bit}", inv_p, inv_n)
-        net.nand(f"glatch{bit}", f"obn{bit}", f"doutn{bit}", f"dout[{bit}]", *sizes.nand)
-        net.nand(f"glatchb{bit}", f"oan{bit}", f"dout[{bit}]", f"doutn{bit}", *sizes.nand)
+        # nor latch on the outputs, which holds dout while both are reset
+        net.nor(f"glatch{bit}", oa, f"doutn{bit}", f"dout[{bit}]", *sense["latch"])
+        net.nor(f"glatchb{bit}", ob, f"dout[{bit}]", f"doutn{bit}", *sense["latch"])
 
     columns = sizes.groups * sizes.bits
     ports = [f"col_en[{group}]" for group in range(sizes.groups)] + ["pre_n", "rd", "wr", "sae"]

@@ -6,7 +6,7 @@ from nousel.bitcell import snap
 from nousel.layout import CellLayout
 from nousel.route import ENDCAP, WIRE_PITCH, Pin, channel_height, route
 from nousel.rows import POLY_HALF, Device, draw_rows
-from nousel.strip import HALF_WIRE, RAIL_VIA, Stage, draw_strip, join_all, nand, stubs, strip_pins, vertical
+from nousel.strip import HALF_WIRE, RAIL_VIA, Stage, draw_strip, join_all, nand, nor, stubs, strip_pins, vertical
 from nousel.tech.rules import rule
 from nousel.templates import via1
 
@@ -20,7 +20,7 @@ PORT = 400
 SUPPLY_X = {"vss": 300, "vdd": 800}
 LEAST_CHANNEL = 1000
 
-QUIET = {"dbl0", "dblb0", "dbl1", "dblb1"}
+QUIET = {"dbl0", "dblb0", "dbl1", "dblb1", "oa0", "ob0", "oa1", "ob1"}
 
 # nets that run inside a strip from a stage to the next
 JOINS = {"rdd0", "rdd1", "rdd2", "rdd3", "rdl"}
@@ -140,15 +140,16 @@ class Column:
                       strong(f"idownb{bit}", f"upn{bit}", f"downb{bit}"),
                       nand(f"gupb{bit}", "wr", f"dinn{bit}", f"upbn{bit}", *sizes.nand, length),
                       strong(f"idown{bit}", f"upbn{bit}", f"down{bit}")]
-        latch = [Stage("isae", "sae", "saen", *sizes.sense["enable"], length)]
+        # saen is kept out of channel K4, where the data lines run
+        write.append(Stage("isae", "sae", "saen", *sizes.sense["enable"], length))
+        latch = []
         write_p, write_fingers = sizes.write[:2]
         for bit in range(sizes.bits):
             latch += [Stage(f"mwup{bit}", f"upn{bit}", f"dbl{bit}", write_p, write_fingers, 0, 0, length),
                       Stage(f"mwupb{bit}", f"upbn{bit}", f"dblb{bit}", write_p, write_fingers, 0, 0, length)]
         for bit in range(sizes.bits):
-            latch += [inverter(f"ioa{bit}", f"oa{bit}", f"oan{bit}"), inverter(f"iob{bit}", f"ob{bit}", f"obn{bit}"),
-                      nand(f"glatch{bit}", f"obn{bit}", f"doutn{bit}", f"dout[{bit}]", *sizes.nand, length),
-                      nand(f"glatchb{bit}", f"oan{bit}", f"dout[{bit}]", f"doutn{bit}", *sizes.nand, length)]
+            latch += [nor(f"glatch{bit}", f"oa{bit}", f"doutn{bit}", f"dout[{bit}]", *sizes.sense["latch"], length),
+                      nor(f"glatchb{bit}", f"ob{bit}", f"dout[{bit}]", f"doutn{bit}", *sizes.sense["latch"], length)]
         return {"s1": decode[0] + decode[1], "s2": decode[2] + decode[3], "s3": pulse, "s4": write, "s5": latch}
 
     # sense and write devices
@@ -180,17 +181,19 @@ class Column:
         width, fingers = sense["input"]
         n, n_fingers = sizes.write[2:]
         for bit in range(sizes.bits):
-            t, xa, xb, oa, ob = (f"{name}{bit}" for name in ("tail", "xa", "xb", "oa", "ob"))
+            t, oa, ob = (f"{name}{bit}" for name in ("tail", "oa", "ob"))
             dbl, dblb = f"dbl{bit}", f"dblb{bit}"
-            sense_p += [(f"mtail{bit}", "saen", _alternate("vdd", t, tail_fingers), tail, length, "vdd"),
-                        (f"mina{bit}", dbl, _alternate(xa, t, fingers), width, sense["input_length"], "vdd"),
-                        (f"minb{bit}", dblb, _alternate(xb, t, fingers), width, sense["input_length"], "vdd"),
-                        (f"mxpa{bit}", ob, (xa, oa), sense["cross_p"], length, "vdd"),
-                        (f"mxpb{bit}", oa, (ob, xb), sense["cross_p"], length, "vdd")]
-            sense_n += [(f"mxna{bit}", ob, (oa, "vss"), sense["cross_n"], length, "vss"),
-                        (f"mxnb{bit}", oa, ("vss", ob), sense["cross_n"], length, "vss")]
-            sense_n += [(f"mrst{node}", "saen", (node, "vss"), sense["reset"], length, "vss")
-                        for node in (oa, ob, xa, xb)]
+            # in this order saen and the tail couple nearly equally to oa and ob on the extracted layout
+            sense_p += [(f"mxpa{bit}", ob, (oa, t), sense["cross_p"], sense["cross_length"], "vdd"),
+                        (f"mxpb{bit}", oa, (t, ob), sense["cross_p"], sense["cross_length"], "vdd"),
+                        (f"minb{bit}", dblb, _alternate(ob, t, fingers), width, sense["input_length"], "vdd"),
+                        (f"mina{bit}", dbl, _alternate(oa, t, fingers), width, sense["input_length"], "vdd"),
+                        (f"mtail{bit}", "saen", _alternate("vdd", t, tail_fingers), tail, length, "vdd")]
+            sense_n += [(f"mrst{oa}", "saen", (oa, "vss"), sense["reset"], length, "vss"),
+                        (f"mxna{bit}", ob, (oa, "vss"), sense["cross_n"], length, "vss"),
+                        (f"mxnb{bit}", oa, ("vss", ob), sense["cross_n"], length, "vss"),
+                        (f"mrst{t}", "saen", (t, "vss"), sense["reset"], length, "vss"),
+                        (f"mrst{ob}", "saen", (ob, "vss"), sense["reset"], length, "vss")]
             write_n += [(f"mwdown{bit}", f"down{bit}", _alternate("vss", dbl, n_fingers), n, length, "vss"),
                         (f"mwdownb{bit}", f"downb{bit}", _alternate("vss", dblb, n_fingers), n, length, "vss"),
                         (f"mddt{bit}", "pulse", (dbl, "vss"), sizes.data_discharge, length, "vss"),
@@ -260,8 +263,8 @@ class Column:
             nets = {pin.net for pin in pins}
             pins += [Pin(net, x, "through") for net, x in slots.items() if net in nets]
         ports = {"k1": ["pre_n"] + [f"col_en[{group}]" for group in range(self.sizes.groups)],
-                 "k2": ["rd", "wr"] + [f"din[{bit}]" for bit in range(self.sizes.bits)],
-                 "k4": ["sae"] + [f"dout[{bit}]" for bit in range(self.sizes.bits)]}
+                 "k2": ["rd", "wr", "sae"] + [f"din[{bit}]" for bit in range(self.sizes.bits)],
+                 "k4": [f"dout[{bit}]" for bit in range(self.sizes.bits)]}
         extents = {name: {net: (0, max(pin.x for pin in channels[name] if pin.net == net) + 200) for net in nets}
                    for name, nets in ports.items()}
         heights = {name: snap(max(channel_height(pins, extents.get(name)), LEAST_CHANNEL))
@@ -330,16 +333,20 @@ class Column:
         return cell
 
     def _slots(self, channels):
-        """A Metal4 column for every net that has pins in more than one channel, near its pins."""
+        """A Metal4 column for every net that has pins in more than one channel, near its pins.
+
+        The bitlines pass every row on their Metal2 tracks, so they need none.
+        """
         seen = {}
         for name, pins in channels.items():
             for pin in pins:
                 seen.setdefault(pin.net, {}).setdefault(name, []).append(pin.x)
+        lines = {net for column in range(COLUMNS) for net in sides(column)}
         wanted = {net: sum(sum(xs) for xs in found.values()) // sum(len(xs) for xs in found.values())
-                  for net, found in seen.items() if len(found) > 1}
+                  for net, found in seen.items() if len(found) > 1 and net not in lines}
         order = sorted(wanted, key=lambda net: (wanted[net], net))
 
-        # the data lines are the sense nodes, so a free slot on each side keeps other drops off them
+        # the data lines and the amplifier outputs keep a free slot on each side, so no drop runs beside them
         def gap(index):
             quiet = {order[index], order[index + 1]} & QUIET
             return 2 * SLOT if quiet else SLOT
@@ -350,9 +357,8 @@ class Column:
             if xs and x < xs[-1] + gap(index - 1):
                 x = xs[-1] + gap(index - 1)
             xs.append(x)
-        excess = xs[-1] - (self.width - SLOT) if xs else 0
-        if excess > 0:
-            xs = [x - excess for x in xs]
+        if xs:
+            xs[-1] = min(xs[-1], self.width - SLOT)
             for index in range(len(xs) - 2, -1, -1):
                 xs[index] = min(xs[index], xs[index + 1] - gap(index))
         if xs and xs[0] < STRIP_START:

@@ -91,15 +91,15 @@ def prepare(sample, netlist, model_folder):
     (sample.folder / "run.sp").write_text(render(sample, model_folder))
 
 
-def simulate(sample):
+def simulate(sample, timeout=TIMEOUT):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     log = sample.folder / "run.log"
     try:
         with log.open("w") as handle:
             status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=sample.folder, env=environment,
-                                    stdout=handle, stderr=subprocess.STDOUT, timeout=TIMEOUT).returncode
+                                    stdout=handle, stderr=subprocess.STDOUT, timeout=timeout).returncode
     except subprocess.TimeoutExpired:
-        raise McError(f"ngspice ran longer than {TIMEOUT} s") from None
+        raise McError(f"ngspice ran longer than {timeout} s") from None
     except OSError as error:
         raise McError(f"ngspice did not start: {error.strerror}") from None
     lines = log.read_text(errors="replace").splitlines()
