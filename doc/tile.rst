@@ -96,8 +96,9 @@ Fill
 
 The kit's density rules are global over the prBoundary: Activ 35 to 55 %, GatPoly at least
 15 %, Metal1 to Metal5 35 to 60 % and TopMetal1 and TopMetal2 25 to 70 %. Unfilled, the tile has
-14.4 % Activ, 4.6 % GatPoly, 5.7 to 19.4 % on Metal1 to Metal5, 17.8 % TopMetal1 and no
-TopMetal2. ``fill`` raises each layer that is short to 2 % above its minimum and never past its
+14.6 % Activ, 4.7 % GatPoly, 5.4 to 19.7 % on Metal1 to Metal5, 18.1 % TopMetal1 and no
+TopMetal2 (the build of commit b5e89fe). With 568 fill shapes every layer ends at 37.0 %, and
+TopMetal1 and TopMetal2 at 27.1 %. ``fill`` raises each layer that is short to 2 % above its minimum and never past its
 maximum, and raises an error naming a layer that cannot reach its minimum. Fill keeps off the
 array, wl_driver and the isolated well of cal_driver on every layer, and stays 1 um from the
 tile's wires where there is room, down to the filler rule spacing where there is not.
@@ -119,39 +120,39 @@ Area
    * - part
      - um2
      - share
-   * - tile (prBoundary, 41.415 um by 149.38 um)
-     - 6186.6
+   * - tile (prBoundary, 41.415 um by 146.98 um)
+     - 6087.2
      - 100 %
    * - array8x8 (64 bitcell8t)
      - 576.7
-     - 9.3 %
+     - 9.5 %
    * - column
-     - 2152.4
-     - 34.8 %
+     - 2081.7
+     - 34.2 %
    * - cal_driver
      - 1221.9
-     - 19.8 %
+     - 20.1 %
    * - wl_driver
      - 382.3
-     - 6.2 %
+     - 6.3 %
    * - bus, gaps and margins
-     - 1853.3
+     - 1824.6
      - 30.0 %
    * - cal_driver's Cb (MIM, over the driver)
      - 1043.2
-     - 16.9 %
+     - 17.1 %
    * - wl_driver's Cb (MIM, over the driver)
      - 51.8
-     - 0.8 %
+     - 0.9 %
 
 The areas are those of the block boundaries in the layout that ``python -m nousel.build``
-writes (commit fe88714), and signoff's figure tile8x8.area_um2, which counts the drawn extent,
-reads 6218.9 um2. The capacitors lie over their drivers, so their area is part of the drivers'
+writes (commit b5e89fe), and signoff's figure tile8x8.area_um2, which counts the drawn extent,
+reads 6119.5 um2 in a scratch drc run of that commit. The capacitors lie over their drivers, so their area is part of the drivers'
 and not added. The bus region, 7.63 um wide over the whole height, is the largest overhead
 after the column block, and it holds most of the Activ and GatPoly fill that the density rules
 ask for.
 
-The tile gives 96.7 um2 per bit, and the array alone 9.01 um2 per bit (2.67 um by 3.375 um).
+The tile gives 95.1 um2 per bit, and the array alone 9.01 um2 per bit (2.67 um by 3.375 um).
 The kit's own SRAM macros (sg13g2_sram) give at most 3.26 um2 per bit in their arrays: their
 1024x64 and 2048x64 macros differ by 256 rows and 290.24 um of height (1.134 um a row), and their
 256x32 and 256x64 macros by 128 columns and 367.84 um of width (2.874 um a column, including the
@@ -210,36 +211,35 @@ writing of the deck to the writing of its data, for the CI budget of the pattern
      - 0
      - 1
      - 2
-     - 128.3
+     - 114.0
    * - ss_cold
+     - 0
+     - 1
      - 2
-     - 0
-     - 0
-     - 146.2
+     - 131.1
    * - ff_hot
      - 0
      - 1
      - 2
-     - 129.5
+     - 116.0
    * - sf
      - 0
      - 1
      - 2
-     - 133.3
+     - 126.9
    * - fs
      - 0
      - 1
      - 2
-     - 131.8
+     - 119.9
 
-The figures come from scratch ``signoff sim`` runs of commit 009f313 on the filled, extracted
+The figures come from scratch ``signoff sim`` runs of commit b5e89fe on the filled, extracted
 tile, five at once on 8 cores beside other work, so the run times are upper bounds. Both writes
-store the word at every corner. At SS -40 C both reads give 0. The data lines are 84 mV apart
-with the right sign when sae rises, 20 ns after the wordline, but the latch of the sense
-amplifier does not regenerate within the 100 ns of the read (oa0 at 186 mV and ob0 at 340 mV
-when sae falls), which is the miss of the column block's own rows (design review N29). The row
-tile_smoke therefore stays a stretch row, listed as nousel:unmet:tile_smoke. The boosted node
-reaches 792 mV (1.32 VDD) during the read wordline at that corner.
+store the word and both reads return it at every corner. With the first sense amplifier of the
+column block (commit 009f313) the reads at SS -40 C gave 0: the data lines were 84 mV apart with
+the right sign when sae rose, 20 ns after the wordline, but the latch did not regenerate within
+the 100 ns of the read (oa0 at 186 mV and ob0 at 340 mV when sae fell). In that run the boosted
+node reached 792 mV (1.32 VDD) during the read wordline.
 
 The bench runs on ngspice's KLU solver. Each floating net of the metal fill couples many nets,
 and Sparse's factorization of the filled tile took 17 times as long for the same 350 time points

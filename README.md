@@ -40,7 +40,7 @@ The Makefile exports `PDK_ROOT` (default /opt/pdk) and sets `PDK=ihp-sg13g2` for
 | configuration | covers |
 |---|---|
 | signoff/primitives.toml | one stand-alone instance of each laygo2 template (prim_nmos, prim_pmos, prim_ptap, prim_ntap, prim_ptap_ring, prim_iso_nmos, prim_mim) and the mirrored 4 x 4 arrays of both bitcells through DRC and LVS |
-| signoff/sram8t.toml | bitcell8t and bitcell6t against the locked specification in signoff/sram8t.limits.toml, with the cell benches of benches/ and the project rows retention and access_slope (printed, no limit); the 4 x 4 arrays with the goal area_ratio_array4x4 (no bound), printed beside the locked area_ratio_8t_6t; the bootstrapped wordline driver wl_driver with the bench wordline (the stretch row wl_boost, the project row wl_boost_write and printed rows of its levels and timing); the capacitive negative CAL driver cal_driver with the bench cal (the stretch row cal_settle and printed rows of its timing, excursions and forward bias) and the bench write_pulse_cal (the project stretch row write_pulse_cal); the column block column with the benches sense, column_write and column_read (the project row column_write_fall and the stretch rows sense_decisions and column_read); the 8x8 tile tile8x8, judged with the kit's density rules, with the bench tile_smoke (the stretch row tile_smoke and its printed words and run time); the planted faults tap_spacing_cut (drc), p4_short and cal_wl_short (lvs) and pullup_4x (row write_margin), each a patch in tests/faults, and missing_guard_ring, a patch caught by the own guard_ring rule script |
+| signoff/sram8t.toml | bitcell8t and bitcell6t against the locked specification in signoff/sram8t.limits.toml, with the cell benches of benches/ and the project rows retention and access_slope (printed, no limit); the 4 x 4 arrays with the goal area_ratio_array4x4 (no bound), printed beside the locked area_ratio_8t_6t; the bootstrapped wordline driver wl_driver with the bench wordline (the stretch row wl_boost, the project row wl_boost_write and printed rows of its levels and timing); the capacitive negative CAL driver cal_driver with the bench cal (the stretch row cal_settle and printed rows of its timing, excursions and forward bias) and the bench write_pulse_cal (the project stretch row write_pulse_cal); the column block column with the benches sense, column_write and column_read (the project rows column_write_fall, sense_decisions and column_read); the 8x8 tile tile8x8, judged with the kit's density rules, with the bench tile_smoke (the project row tile_smoke and its printed words and run time); the planted faults tap_spacing_cut (drc), p4_short and cal_wl_short (lvs) and pullup_4x (row write_margin), each a patch in tests/faults, and missing_guard_ring, a patch caught by the own guard_ring rule script |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is an open item, and open items remain on signoff/pending, a row each with its reason. Each run leaves its report and the logs of every tool in build/signoff/NAME/.
 
