@@ -166,7 +166,8 @@ column_read and column_write (signoff sim) on the extracted column of commit fd1
      - the bench raises sae 20 ns after the wordline (108.8 mV)
    * - sae high, dout settled
      - 13.7 ns
-     - sae stays high for 100 ns in the bench
+     - scratch run of column_read with the amplifier of commit b5e89fe; sae stays high for
+       100 ns in the bench
    * - wr high, written bitline below the write level
      - 13.7 ns
      - the write pulse starts 26 ns after wr, the setup of the CAL driver
@@ -183,7 +184,8 @@ The bench column_read reads both stored values of one cell of each bit, and read
 every corner. The bench sense feeds 50 mV near ground to both sense amplifiers over 40 mismatch
 samples, and no sample decides wrong at any corner. sae to dout takes 3.8 ns at tt and 13.7 ns
 at SS -40 C. These figures come from scratch signoff sim runs of the amplifier above on the
-extracted column, which also gave fall_ns 0 for column_write at every corner.
+extracted column (the column of commit b5e89fe), which also gave fall_ns 0 for column_write at
+every corner.
 
 The first amplifier had its input pair, cross-coupled PMOS and tail in series. At SS -40 C both
 thresholds are near 0.5 V, so at 0.6 V the cross-coupled PMOS starved and the outputs stalled
