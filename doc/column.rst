@@ -183,9 +183,9 @@ column before commit fd1c4d1, whose write path is the same.
 The bench column_read reads both stored values of one cell of each bit, and reads right at
 every corner. The bench sense feeds 50 mV near ground to both sense amplifiers over 40 mismatch
 samples, and no sample decides wrong at any corner. sae to dout takes 3.8 ns at tt and 13.7 ns
-at SS -40 C. These figures come from scratch signoff sim runs of the amplifier above on the
-extracted column (the column of commit b5e89fe), which also gave fall_ns 0 for column_write at
-every corner.
+at SS -40 C (column_read, sense_ns 3.816, 13.703, 1.814, 3.915 and 4.298 ns at tt, ss_cold,
+ff_hot, sf and fs), with 220.1, 109.9, 378.7, 194.7 and 237.6 mV between the data lines at sae,
+and column_write keeps fall_ns at 0 at every corner, in the .ci/run of commit 5730cad.
 
 The first amplifier had its input pair, cross-coupled PMOS and tail in series. At SS -40 C both
 thresholds are near 0.5 V, so at 0.6 V the cross-coupled PMOS starved and the outputs stalled

@@ -211,31 +211,31 @@ writing of the deck to the writing of its data, for the CI budget of the pattern
      - 0
      - 1
      - 2
-     - 114.0
+     - 121.5
    * - ss_cold
      - 0
      - 1
      - 2
-     - 131.1
+     - 130.8
    * - ff_hot
      - 0
      - 1
      - 2
-     - 116.0
+     - 115.5
    * - sf
      - 0
      - 1
      - 2
-     - 126.9
+     - 108.4
    * - fs
      - 0
      - 1
      - 2
-     - 119.9
+     - 101.5
 
-The figures come from scratch ``signoff sim`` runs of commit b5e89fe on the filled, extracted
-tile, five at once on 8 cores beside other work, so the run times are upper bounds. Both writes
-store the word and both reads return it at every corner. With the first sense amplifier of the
+The figures come from the .ci/run of commit 5730cad on the filled, extracted tile (8 cores,
+make signoff 1199 s of 2060 s in all). Both writes store the word and both reads return it at
+every corner, as in scratch runs of commit b5e89fe. With the first sense amplifier of the
 column block (commit 009f313) the reads at SS -40 C gave 0: the data lines were 84 mV apart with
 the right sign when sae rose, 20 ns after the wordline, but the latch did not regenerate within
 the 100 ns of the read (oa0 at 186 mV and ob0 at 340 mV when sae fell). In that run the boosted
