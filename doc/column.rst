@@ -189,17 +189,19 @@ and column_write keeps fall_ns at 0 at every corner, in the .ci/run of commit 57
 
 The first amplifier had its input pair, cross-coupled PMOS and tail in series. At SS -40 C both
 thresholds are near 0.5 V, so at 0.6 V the cross-coupled PMOS starved and the outputs stalled
-near 0.14 V and 0.33 V for about 30 ns, and in the tile they had not parted when sae fell.
+near 0.14 V and 0.33 V for about 30 ns on the schematic, and in the tile they had not parted when
+sae fell (8x8 tile, Smoke test).
 The present amplifier puts the inputs beside the cross-coupled PMOS, so that at most two
 devices lie in series, and resets the tail with the outputs, because charge left on the tail
 otherwise feeds the last winner and repeats its decision. The hand estimate of its offset from
 the kit's mismatch coefficients is about 8 mV sigma (input pair 4.3 mV, cross-coupled PMOS
 about 3 mV, NMOS pair about 6 mV after the gain ahead of it), so 50 mV is about 6 sigma, and
-at 25 mV 3 of 40 samples decide wrong at ff_hot. A sampled latch isolated from the data lines
+in a scratch run of the bench sense with 25 mV, 3 of 40 samples decided wrong at ff_hot. A sampled latch isolated from the data lines
 by NMOS switches passed on the schematic but decided wrong on the extracted layout, where its
 floating 25 fF nodes took about 40 mV of unequal coupling from the switch and enable lines
 (design review N29).
 
 The bench sense starts its first decision 48 ns after rd, because on the extracted column at
-SS -40 C the discharge ends 32.5 ns after rd, and a decision at 28 ns was taken while the
-discharge still pulled the data lines down.
+SS -40 C the discharge ends 32.5 ns after rd (column_read, discharge_ns, in a scratch run of
+commit b5e89fe's column), and a decision at 28 ns was taken while the discharge still pulled the
+data lines down.
