@@ -28,8 +28,9 @@ missing part.
        (Capacitive negative CAL driver, Circuit). The bench cal writes group 0 with the other
        three groups at ground and prints cal_settle, the rise of vn after the kick (row
        cal_vn_rise) and the largest forward bias of the isolated well (row cal_forward_bias),
-       in the .ci/run of commit f4cee6b. tests/test_cal_driver.py checks that no NMOS on vn has a VDD-domain gate. Not
-       built yet: the tile pattern at FF 85 C, step 7 (nousel:bench:pattern).
+       in the .ci/run of commit f4cee6b. tests/test_cal_driver.py checks that no NMOS on vn has a VDD-domain gate. The
+       bench pattern writes groups 0 and 3 of the tile with its own drivers at every corner,
+       FF 85 C included, with no error and no flip (8x8 tile, Pattern).
    * - R2
      - With CAL at ground a 10 ns pulse does not write the cell at TT or SS -40 C, although
        the DC write margin with VPP alone is 203 mV.
@@ -163,9 +164,12 @@ missing part.
      - The pattern bench compares all 64 stored bits with their expected values after every
        cycle and counts every row half-selected cell that changed, even when a later cycle
        rewrites it.
-     - Not built yet: the pattern bench, step 7, with a planted copy that checks only at the
-       end and must miss this case while the product bench catches it. Pending:
-       nousel:bench:pattern, nousel:case:half_select_rewrite.
+     - Rows pattern_errors and half_select_flips of the bench pattern (8x8 tile, Pattern),
+       whose cycles 2 to 4 and 7 to 9 are this sequence on the corner words of rows 0 and 7.
+       tests/test_pattern.py runs the checker and its planted copy
+       tests/faults/pattern_end_only.patch, which checks only after the last cycle, on
+       tests/cases/pattern/half_select_rewrite.txt: the checker counts 1 error and 1 flip in
+       cycle 3, the copy none.
    * - R14
      - The CAL budget left out the level shifters, which are the largest part of the load on
        VN.
@@ -434,8 +438,9 @@ missing part.
      - minor
      - None in the driver yet. The tile's cycle must leave that time, or the kick NMOS must be
        widened when the tile's timing is set.
-     - Bootstrapped wordline driver, Timing (a 120 ns run of the bench at SS -40 C). Not built
-       yet: the tile's pattern bench at SS -40 C, step 7 (nousel:bench:pattern).
+     - Bootstrapped wordline driver, Timing (a 120 ns run of the bench at SS -40 C). In the
+       tile's cycles the next wordline enable comes at least 90 ns after one falls (8x8 tile,
+       Pattern), and the bench pattern has no error and no flip at SS -40 C.
    * - N26
      - The isolated p-well of the CAL driver is about half of Cvn (135 fF of 262 fF at tt),
        four times the plan's 30 fF. The hole holding the 45 NMOS with their contacts and the

@@ -247,3 +247,161 @@ and Sparse's factorization of the filled tile took 17 times as long for the same
 30 minutes. On the tile without fill, at tt with 50 ps steps, KLU and Sparse gave the same 12170
 time points, the same words read, and stored and dout waves that agree to 0.1 mV (scratch runs of
 commit fe88714).
+
+Pattern
+-------
+
+The bench pattern runs 16 cycles of writes and reads on the four corner words of the extracted
+tile with its own drivers and the well elements beside it, over a checkerboard in every cell
+(dn high where row + column is odd). nousel/benches/pattern.py holds the pattern's table and
+writes the sources, the initial levels and the measures of benches/pattern.sp from it
+(``python -m nousel.benches.pattern``; ``--check`` fails when the deck differs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 10 10 14 42
+
+   * - cycle
+     - access
+     - row
+     - group
+     - word
+     - note
+   * - 1
+     - read
+     - 0
+     - 0
+     - 0
+     - the checkerboard
+   * - 2
+     - write
+     - 0
+     - 0
+     - 1
+     -
+   * - 3
+     - write
+     - 0
+     - 3
+     - 1
+     - row 0, group 0 half-selected just after its write (design review R13)
+   * - 4
+     - write
+     - 0
+     - 0
+     - 2
+     - the rewrite that would hide a loss in cycle 3
+   * - 5
+     - read
+     - 0
+     - 3
+     - 1
+     -
+   * - 6
+     - read
+     - 0
+     - 0
+     - 2
+     -
+   * - 7
+     - write
+     - 7
+     - 3
+     - 2
+     -
+   * - 8
+     - write
+     - 7
+     - 0
+     - 2
+     - row 7, group 3 half-selected just after its write
+   * - 9
+     - write
+     - 7
+     - 3
+     - 1
+     -
+   * - 10
+     - read
+     - 7
+     - 0
+     - 2
+     -
+   * - 11
+     - read
+     - 7
+     - 3
+     - 1
+     -
+   * - 12
+     - write
+     - 0
+     - 3
+     - 2
+     -
+   * - 13
+     - write
+     - 7
+     - 0
+     - 1
+     -
+   * - 14
+     - read
+     - 0
+     - 3
+     - 2
+     -
+   * - 15
+     - read
+     - 7
+     - 0
+     - 1
+     -
+   * - 16
+     - read
+     - 0
+     - 0
+     - 2
+     - row 0, group 0 again, after the accesses of row 7
+
+A word is bit 0 (column k of group k) plus twice bit 1 (column k + 4). Each corner word is
+written with both values of each bit and read after its last write, every write flips at least
+one bit, and each dout is read with both values. The phases are those of tile_smoke (Smoke
+test), the column block's timing table at SS -40 C: a write cycle is 100 ns and a read cycle
+200 ns, 2400 ns in all. col_en of the group and, in a write, din change at the start of a
+cycle, while the precharge is on. rd, and with it the CAL of the read group at VDD, stays high
+for 157 ns, inside the least read window of 1.7 us that the row retention gives (design review
+R12).
+
+The deck samples dn and dnb of all 64 cells before the first cycle and 0.1 ns before the end of
+each cycle, and dout0 and dout1 when sae starts to fall, with ngspice's ``meas`` in the control
+section, and writes them to pattern_levels.txt. nousel/analysis/pattern.py decides each stored
+bit where dn and dnb are both within 10 % of their rails and apart, and each dout bit the same
+way, and compares them with the pattern's expected values:
+
+- ``errors`` (row pattern_errors, at most 0) counts every wrong or undecided stored bit of
+  every sample after a cycle and every wrong or undecided dout bit of every read, so a bit that
+  stays wrong counts once in each cycle.
+- ``half_select_flips`` (row half_select_flips, at most 0) counts, in each cycle, the cells of
+  the accessed row outside the accessed word whose bit after the cycle differs from their bit
+  before it or is undecided, whether or not a later cycle writes them again.
+- ``first_cycle`` and ``first_bit`` name the first miss (bit row x 8 + column, 64 and 65 for
+  dout0 and dout1), 0 and -1 when there is none; the post also prints every miss to its log.
+
+From the waves of the accessed cells, the data lines and dout it prints the least stored level
+20 ns after a write pulse and the least swing at sae, both signed toward the right value, the
+slowest write (wordline enable to the last written node within 10 % of its rail) and the
+slowest read (sae to both dout bits within 10 % of their rails), each with its cycle, and run_s.
+
+A planted copy of the checker, tests/faults/pattern_end_only.patch, compares the stored bits
+and judges the half-selected cells only after the last cycle. The case
+tests/cases/pattern/half_select_rewrite.txt is the levels of a run at tt with one line changed:
+xc0_0, written 1 in cycle 2, holds 0 after cycle 3 and is written 0 again in cycle 4, so every
+read and every final level is right. tests/test_pattern.py runs both on it: the product checker
+counts 1 error and 1 flip in cycle 3, the planted copy counts none.
+
+``python -m nousel.crosscheck`` compares one cycle of the pattern with the column benches of
+one extracted cell at tt, in the run that .ci/run makes: the stored level 20 ns after a write
+against column_write_stored, and the swing at sae against column_read_swing. Both benches access
+row 0, group 0 with the same phases. The step fails when a ratio leaves 0.75 to 1.33 or a
+figure is not positive, so a factor of 2 or a swapped bitline shows.

@@ -210,9 +210,9 @@ def extracted_driver(extracted):
     return dict(extracted, **netlists)
 
 
-# The tile's deck simulates the whole extracted tile for several minutes, so it runs only in
-# signoff, in its own run folder at every corner; here its instances are checked.
-TILE_BENCHES = {"tile_smoke"}
+# The tile's decks simulate the whole extracted tile for several minutes, so they run only in
+# signoff, each in its own run folder at every corner; here their instances are checked.
+TILE_BENCHES = {"tile_smoke", "pattern"}
 BENCHES_RUN = [listed for listed in BENCHES_LISTED if listed["name"] not in TILE_BENCHES]
 
 

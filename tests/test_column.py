@@ -141,7 +141,23 @@ def test_clean_write(monkeypatch, capsys, tmp_path):
     # the written lines pass 323.4 mV 0.2766 ns into their fall at 3 ns, 0.95 ns after wr
     assert figures(monkeypatch, capsys, "write", "--data", *write_pair(tmp_path)) == {
         "fall_ns": "0.000", "drive_ns": "1.227", "held_mv": "500.0", "unwritten": "0",
-        "write_level_mv": "323.4"}
+        "write_level_mv": "323.4", "stored_mv": "600.0"}
+
+
+# the stored level is the least dn - dnb at the end, signed toward the written value
+@pytest.mark.parametrize("order", [0, 1])
+def test_stored_is_the_least_written_level(monkeypatch, capsys, tmp_path, order):
+    weak = write_waves(1, end={"v(xc0_0.dnb)": 0.25})
+    runs = [write_waves(0), weak]
+    paths = write_pair(tmp_path, *(runs if order == 0 else runs[::-1]))
+    assert figures(monkeypatch, capsys, "write", "--data", *paths)["stored_mv"] == "250.0"
+
+
+def test_stored_of_a_cell_written_the_wrong_way_is_negative(monkeypatch, capsys, tmp_path):
+    # bit 0 of the first run is written 0: dn low, dnb high
+    swapped = write_waves(1, end={"v(xc0_0.dn)": 0.6, "v(xc0_0.dnb)": 0.0})
+    result = figures(monkeypatch, capsys, "write", "--data", *write_pair(tmp_path, one=swapped))
+    assert (result["stored_mv"], result["unwritten"]) == ("-600.0", "1")
 
 
 def test_write_level_follows_the_corner(monkeypatch, capsys, tmp_path):
@@ -490,4 +506,4 @@ def test_write_case(monkeypatch, capsys):
     paths = [CASES / name for name in column.WRITE_DATA]
     assert figures(monkeypatch, capsys, "write", "--data", *paths, corner="ss_cold") == {
         "fall_ns": "0.000", "drive_ns": "13.652", "held_mv": "556.0", "unwritten": "0",
-        "write_level_mv": "84.4"}
+        "write_level_mv": "84.4", "stored_mv": "600.0"}

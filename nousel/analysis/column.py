@@ -70,6 +70,7 @@ class Write:
     drive: float
     held: float
     unwritten: int
+    stored: float
 
 
 @dataclass(frozen=True)
@@ -195,7 +196,7 @@ def write_run(waves, supply, level, name="column_write"):
     if stop >= time[-1]:
         raise ColumnError(f"{name}: the run ends with the write pulse")
 
-    falls, drives, helds, unwritten = [], [], [], 0
+    falls, drives, helds, unwritten, levels = [], [], [], 0, []
     for bit in BITS:
         data = logic(float(np.interp(start, time, waves[bit.din])), supply)
         if data is None:
@@ -232,7 +233,9 @@ def write_run(waves, supply, level, name="column_write"):
         true, complement = bit.storage
         if logic(waves[true][-1], supply) != data or logic(waves[complement][-1], supply) != 1 - data:
             unwritten += 1
-    return Write(fall=max(falls), drive=max(drives), held=min(helds), unwritten=unwritten)
+        # dn - dnb at the end of the run, positive toward the written value
+        levels.append((1 if data else -1) * float(waves[true][-1] - waves[complement][-1]))
+    return Write(fall=max(falls), drive=max(drives), held=min(helds), unwritten=unwritten, stored=min(levels))
 
 
 def write_figures(runs, supply, level, names=None):
@@ -243,7 +246,8 @@ def write_figures(runs, supply, level, names=None):
     return Write(fall=max(result.fall for result in results),
                  drive=max(result.drive for result in results),
                  held=min(result.held for result in results),
-                 unwritten=sum(result.unwritten for result in results))
+                 unwritten=sum(result.unwritten for result in results),
+                 stored=min(result.stored for result in results))
 
 
 def read_run(waves, supply, name="column_read"):
@@ -344,6 +348,7 @@ def main(arguments=None):
                 f"held_mv = {result.held * 1e3:.1f}",
                 f"unwritten = {result.unwritten}",
                 f"write_level_mv = {level * 1e3:.1f}",
+                f"stored_mv = {result.stored * 1e3:.1f}",
             ]
         else:
             paths = data_files(options.data, READ_DATA)

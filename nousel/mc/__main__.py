@@ -40,7 +40,7 @@ def main(arguments=None):
     parser.add_argument("--out", default="build/mc", help="folder of the run folders")
     parser.add_argument("--doc", default="doc", help="folder of mc.rst, its plots and CSV files")
     parser.add_argument("--samples", type=positive, default=500, help="seeds 1 to N at every corner")
-    parser.add_argument("--jobs", type=positive, default=os.cpu_count(), help="ngspice runs at a time")
+    parser.add_argument("--jobs", type=positive, default=len(os.sched_getaffinity(0)), help="ngspice runs at a time")
     options = parser.parse_args(arguments)
     if options.samples < 2:
         parser.error("--samples must be 2 or more, so that sigma is defined")

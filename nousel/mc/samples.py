@@ -155,7 +155,7 @@ def run_samples(samples, netlist_paths, jobs=None, progress=False):
     model_folder = models()
     outcomes = [None] * len(samples)
     step = max(1, len(samples) // 20)
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         futures = {pool.submit(run_sample, sample, netlist_paths[sample.cell], model_folder): index
                    for index, sample in enumerate(samples)}
         for done, future in enumerate(as_completed(futures), 1):

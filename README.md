@@ -40,7 +40,7 @@ The Makefile exports `PDK_ROOT` (default /opt/pdk) and sets `PDK=ihp-sg13g2` for
 | configuration | covers |
 |---|---|
 | signoff/primitives.toml | one stand-alone instance of each laygo2 template (prim_nmos, prim_pmos, prim_ptap, prim_ntap, prim_ptap_ring, prim_iso_nmos, prim_mim) and the mirrored 4 x 4 arrays of both bitcells through DRC and LVS |
-| signoff/sram8t.toml | bitcell8t and bitcell6t against the locked specification in signoff/sram8t.limits.toml, with the cell benches of benches/ and the project rows retention and access_slope (printed, no limit); the 4 x 4 arrays with the goal area_ratio_array4x4 (no bound), printed beside the locked area_ratio_8t_6t; the bootstrapped wordline driver wl_driver with the bench wordline (the stretch row wl_boost, the project row wl_boost_write and printed rows of its levels and timing); the capacitive negative CAL driver cal_driver with the bench cal (the stretch row cal_settle and printed rows of its timing, excursions and forward bias) and the bench write_pulse_cal (the project stretch row write_pulse_cal); the column block column with the benches sense, column_write and column_read (the project rows column_write_fall, sense_decisions and column_read); the 8x8 tile tile8x8, judged with the kit's density rules, with the bench tile_smoke (the project row tile_smoke and its printed words and run time); the planted faults tap_spacing_cut (drc), p4_short and cal_wl_short (lvs) and pullup_4x (row write_margin), each a patch in tests/faults, and missing_guard_ring, a patch caught by the own guard_ring rule script |
+| signoff/sram8t.toml | bitcell8t and bitcell6t against the locked specification in signoff/sram8t.limits.toml, with the cell benches of benches/ and the project rows retention and access_slope (printed, no limit); the 4 x 4 arrays with the goal area_ratio_array4x4 (no bound), printed beside the locked area_ratio_8t_6t; the bootstrapped wordline driver wl_driver with the bench wordline (the stretch row wl_boost, the project row wl_boost_write and printed rows of its levels and timing); the capacitive negative CAL driver cal_driver with the bench cal (the stretch row cal_settle and printed rows of its timing, excursions and forward bias) and the bench write_pulse_cal (the project stretch row write_pulse_cal); the column block column with the benches sense, column_write and column_read (the project rows column_write_fall, sense_decisions and column_read); the 8x8 tile tile8x8, judged with the kit's density rules, with the bench tile_smoke (the project row tile_smoke and its printed words and run time) and the bench pattern (the locked rows pattern_errors and half_select_flips, and printed rows of the first miss, levels, timing and run time); the planted faults tap_spacing_cut (drc), p4_short and cal_wl_short (lvs) and pullup_4x (row write_margin), each a patch in tests/faults, and missing_guard_ring, a patch caught by the own guard_ring rule script |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is an open item, and open items remain on signoff/pending, a row each with its reason. Each run leaves its report and the logs of every tool in build/signoff/NAME/.
 
@@ -62,16 +62,17 @@ Each bench is a plain ngspice deck in benches/ that instantiates one cell by nam
 | cal | cal_driver | settle_error_pct (row cal_settle) | the extracted driver with two CAL lines of eight extracted bitcell8t on every group and the isolbox element of its isolated p-well beside it; a 30 ns read of group 0, then a write of group 0 whose 10 ns pulse starts 26 ns after wr rises, the other groups at ground; the distance of cal[0] from -0.9 VDD at the end of the pulse, the setup and kick times, the largest excursion of an unwritten CAL line, the rise of vn after the kick returns and the largest forward bias of the isolated well (nousel.analysis.cal); the cell lines are written by `python -m nousel.benches.cal` |
 | write_pulse_cal | 8T | margin_mv (row write_pulse_cal), cal_level_v | the cal bench's driver and loads write first and its CAL level at the end of the pulse is read; then the bisection of write_pulse runs on a separate cell with CAL at that level |
 | sense | column | wrong_decisions (row sense_decisions), resolve_ns | both sense amplifiers fed 50 mV near ground through floating bitlines with eight extracted bitcell8t, three sae cycles of alternating sign, 40 mismatch samples (nousel.analysis.sense) |
-| column_write | column | fall_ns (row column_write_fall), drive_ns, held_mv | a write of both bits of group 0 through the pass gates, wr 26 ns ahead of a 10 ns pulse of WL at 1.3 VDD and CAL at -0.9 VDD; the time for the written bitline to stay below the write_pulse level of the cell (nousel.analysis.column write) |
+| column_write | column | fall_ns (row column_write_fall), drive_ns, held_mv, stored_mv | a write of both bits of group 0 through the pass gates, wr 26 ns ahead of a 10 ns pulse of WL at 1.3 VDD and CAL at -0.9 VDD; the time for the written bitline to stay below the write_pulse level of the cell (nousel.analysis.column write) |
 | column_read | column | wrong (row column_read), swing_mv and the phase times | a whole read of one cell of each bit, both values, through precharge, discharge, wordline and sense amplifier (nousel.analysis.column read) |
 | tile_smoke | tile8x8 | wrong (row tile_smoke), read_1, read_2, run_s | two writes and two reads of one word of the extracted tile with its own drivers and the well elements beside it, the stored word checked before each read and dout after each sae (nousel.analysis.tile) |
+| pattern | tile8x8 | errors (row pattern_errors), half_select_flips (row half_select_flips), first_cycle, first_bit, stored_mv, swing_mv, write_ns, read_ns and their cycles, run_s | 16 cycles of writes and reads on the corner words of the extracted tile with its own drivers over a checkerboard; all 64 stored bits sampled after every cycle and compared with the pattern's values, every changed row half-selected cell counted even when a later cycle rewrites it (nousel.analysis.pattern); the sources, initial levels and measures are written by `python -m nousel.benches.pattern` from the pattern's table |
 | swing | 8T | slope_n (row access_slope, printed), swing_mv | subthreshold swing of the access device N3: WL swept from 0 to 0.75 VDD with BL at ground and pn held near VDD by P1, least slope of log10 of the BL current over 30 mV windows (nousel.analysis.swing); read by the fault report |
 
 Every bench prints more than its figure (the read benches the time to 50 mV and the bitline ramp rate, for example), and signoff lists those values in its run folder. `make` prints the 6T against 8T comparison of the last run at every corner, and `make mc` runs the Monte Carlo of doc/mc.rst.
 
 ## Continuous integration
 
-`.ci/run` is the CI entry point. It installs the Debian packages it needs (make, ca-certificates, python3.11 and python3.11-venv), stops with the name of any preinstalled tool that is missing, runs `make`, `make test` and `make signoff`, prints the 6T against 8T comparison of that sign-off run (failing when a compared row is missing), prints signoff/pending, and prints the wall time of each step and of the whole run. It exits non-zero when any step failed. Nothing is read from HOME, so the script passes with an empty one.
+`.ci/run` is the CI entry point. It installs the Debian packages it needs (make, ca-certificates, python3.11 and python3.11-venv), stops with the name of any preinstalled tool that is missing, runs `make`, `make test` and `make signoff`, prints the 6T against 8T comparison of that sign-off run (failing when a compared row is missing), compares one cycle of the pattern with the column benches of one cell in that run (`python -m nousel.crosscheck`, failing outside a ratio of 0.75 to 1.33 or on a missing figure), prints signoff/pending, and prints the wall time of each step and of the whole run. It exits non-zero when any step failed. Nothing is read from HOME, so the script passes with an empty one.
 
 ## Tools
 
