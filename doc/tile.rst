@@ -389,9 +389,11 @@ way, and compares them with the pattern's expected values:
   dout0 and dout1), 0 and -1 when there is none; the post also prints every miss to its log.
 
 From the waves of the accessed cells, the data lines and dout it prints the least stored level
-20 ns after a write pulse and the least swing at sae, both signed toward the right value, the
-slowest write (wordline enable to the last written node within 10 % of its rail) and the
-slowest read (sae to both dout bits within 10 % of their rails), each with its cycle, and run_s.
+20 ns after a write pulse and the least swing at sae, both signed toward the right value, over
+the whole pattern and in its first write and first read; the slowest write (wordline enable to
+the last written node within 10 % of its rail) and the slowest read (sae to both dout bits
+within 10 % of their rails, 0 for a bit that holds its value already), each with its cycle; and
+run_s.
 
 A planted copy of the checker, tests/faults/pattern_end_only.patch, compares the stored bits
 and judges the half-selected cells only after the last cycle. The case
@@ -400,8 +402,9 @@ xc0_0, written 1 in cycle 2, holds 0 after cycle 3 and is written 0 again in cyc
 read and every final level is right. tests/test_pattern.py runs both on it: the product checker
 counts 1 error and 1 flip in cycle 3, the planted copy counts none.
 
-``python -m nousel.crosscheck`` compares one cycle of the pattern with the column benches of
-one extracted cell at tt, in the run that .ci/run makes: the stored level 20 ns after a write
-against column_write_stored, and the swing at sae against column_read_swing. Both benches access
-row 0, group 0 with the same phases. The step fails when a ratio leaves 0.75 to 1.33 or a
-figure is not positive, so a factor of 2 or a swapped bitline shows.
+``python -m nousel.crosscheck`` compares the first write (cycle 2) and the first read (cycle 1)
+of the pattern with the column benches of one extracted cell at tt, in the run that .ci/run
+makes: the stored level 20 ns after the pulse against column_write_stored, and the swing at sae
+against column_read_swing. All access row 0, group 0 with the same phases. The step fails when
+a ratio leaves 0.75 to 1.33 or a figure is not positive, so a factor of 2 or a swapped bitline
+shows.

@@ -9,12 +9,13 @@ VALUES = Path("spec") / "values.csv"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 CORNER = "tt"
 
-# One cycle of the pattern on the tile against the column benches of one extracted cell at the
-# same corner: both write the cells of row 0, group 0 and sample them 20 ns after the pulse, and
-# both raise sae 20 ns after the wordline. A factor of 2 or a swapped bitline falls outside.
+# The first write and the first read of the pattern on the tile against the column benches of
+# one extracted cell at the same corner: all access the cells of row 0, group 0, sample the
+# written cells 20 ns after the pulse and raise sae 20 ns after the wordline. A factor of 2 or
+# a swapped bitline falls outside.
 PAIRS = [
-    ("stored level 20 ns after a write", "pattern_stored", "column_write_stored", "mV"),
-    ("data line swing at sae", "pattern_swing", "column_read_swing", "mV"),
+    ("stored level 20 ns after a write", "pattern_first_write", "column_write_stored", "mV"),
+    ("data line swing at sae", "pattern_first_read", "column_read_swing", "mV"),
 ]
 LEAST_RATIO = 0.75
 

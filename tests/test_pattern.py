@@ -400,3 +400,19 @@ def test_flat_names_are_read(tmp_path):
     assert "v(xdut.xc0_0_dn)" in lines[0] and "v(xdut.xcol_dbl0)" in lines[0]
     found = pattern.timing(pattern.waves_of(path), VDD)
     assert found.swing == pytest.approx(0.2, abs=1e-6)
+
+
+def test_first_write_and_read_are_those_of_row_0_group_0():
+    # the column benches column_write and column_read access the same word
+    reads = [cycle for cycle in bench.PATTERN if cycle.kind == "read"]
+    writes = [cycle for cycle in bench.PATTERN if cycle.kind == "write"]
+    assert (reads[0].row, reads[0].group) == (writes[0].row, writes[0].group) == (0, 0)
+
+
+def test_first_read_and_write_are_their_own_cycles():
+    found = pattern.timing(timing_waves(swings={1: 0.15, 5: 0.08}, weak=(4, (0, 4), 0.15)), VDD)
+    assert (found.first_swing, found.swing) == (pytest.approx(0.15), pytest.approx(0.08))
+    assert (found.first_stored, found.stored) == (pytest.approx(VDD), pytest.approx(0.65 * VDD))
+    found = pattern.timing(timing_waves(swings={1: 0.08, 5: 0.15}, weak=(2, (0, 0), 0.15)), VDD)
+    assert (found.first_swing, found.swing) == (pytest.approx(0.08), pytest.approx(0.08))
+    assert (found.first_stored, found.stored) == (pytest.approx(0.65 * VDD), pytest.approx(0.65 * VDD))

@@ -191,6 +191,8 @@ def spelled(names):
 class Timing:
     stored: float
     swing: float
+    first_stored: float
+    first_swing: float
     write: float
     write_cycle: int
     read: float
@@ -201,7 +203,9 @@ def timing(waves, supply, pattern=bench.PATTERN, name="pattern"):
     """Least stored level after a write, least swing at sae, and the slowest write and read, in V and s.
 
     A write takes from its wordline enable to the last written node settled, a read from sae to
-    both dout bits settled; stored levels and swings are signed, positive toward the right value.
+    both dout bits settled, where a dout bit that holds its value already takes 0; stored levels
+    and swings are signed, positive toward the right value. The first write and the first read
+    also give their own least level and swing, for the comparison with the column benches.
     """
     check_supply(waves, supply, name)
     time = waves[TIME]
@@ -219,13 +223,13 @@ def timing(waves, supply, pattern=bench.PATTERN, name="pattern"):
             moment = crossing(time, waves[enable(cycle.row)], half, True, begin)
             if moment is None or moment > stop:
                 raise PatternError(f"{name}: en{cycle.row} does not rise in write cycle {index}")
-            settles = []
+            settles, levels = [], []
             for cell in word:
                 value = expected[index][cell]
                 sign = 1 if value else -1
                 true, complement = storage(*cell)
                 at = (start + bench.WRITTEN) * NS
-                stored.append(sign * float(np.interp(at, time, waves[true]) - np.interp(at, time, waves[complement])))
+                levels.append(sign * float(np.interp(at, time, waves[true]) - np.interp(at, time, waves[complement])))
                 if value == expected[index - 1][cell]:
                     continue
                 for node, level in ((true, value), (complement, 1 - value)):
@@ -237,16 +241,17 @@ def timing(waves, supply, pattern=bench.PATTERN, name="pattern"):
             if not settles:
                 raise PatternError(f"{name}: write cycle {index} flips no bit")
             writes.append((max(settles), index))
+            stored.append(min(levels))
         else:
             moment = crossing(time, waves["v(sae)"], half, True, begin)
             if moment is None or moment > stop:
                 raise PatternError(f"{name}: sae does not rise in read cycle {index}")
-            settles = []
+            settles, levels = [], []
             for bit, cell in enumerate(word):
                 value = expected[index][cell]
                 sign = 1 if value else -1
                 dbl, dblb = data_lines(bit)
-                swings.append(sign * float(np.interp(moment, time, waves[dbl]) - np.interp(moment, time, waves[dblb])))
+                levels.append(sign * float(np.interp(moment, time, waves[dbl]) - np.interp(moment, time, waves[dblb])))
                 fall = crossing(time, waves["v(sae)"], half, False, moment)
                 window = inside & (time <= (fall if fall is not None else stop))
                 band = (HIGH * supply, math.inf) if value else (-math.inf, LOW * supply)
@@ -255,10 +260,13 @@ def timing(waves, supply, pattern=bench.PATTERN, name="pattern"):
                     raise PatternError(f"{name}: dout{bit} does not settle to {value} in read cycle {index}")
                 settles.append(max(0.0, entry - moment))
             reads.append((max(settles), index))
-    write, write_cycle = max(writes) if writes else (math.nan, 0)
-    read, read_cycle = max(reads) if reads else (math.nan, 0)
-    return Timing(stored=min(stored), swing=min(swings), write=write, write_cycle=write_cycle,
-                  read=read, read_cycle=read_cycle)
+            swings.append(min(levels))
+    if not writes or not reads:
+        raise PatternError(f"{name}: the pattern needs a write and a read")
+    write, write_cycle = max(writes)
+    read, read_cycle = max(reads)
+    return Timing(stored=min(stored), swing=min(swings), first_stored=stored[0], first_swing=swings[0],
+                  write=write, write_cycle=write_cycle, read=read, read_cycle=read_cycle)
 
 
 def run_seconds(folder):
@@ -320,6 +328,8 @@ def main(arguments=None):
             found = timing(waves_of(waves), supply, name=str(waves))
             lines += [f"stored_mv = {found.stored * 1e3:.1f}",
                       f"swing_mv = {found.swing * 1e3:.1f}",
+                      f"first_write_mv = {found.first_stored * 1e3:.1f}",
+                      f"first_read_mv = {found.first_swing * 1e3:.1f}",
                       f"write_ns = {found.write / NS:.3f}",
                       f"write_cycle = {found.write_cycle}",
                       f"read_ns = {found.read / NS:.3f}",
