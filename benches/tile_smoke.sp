@@ -116,10 +116,13 @@ vdin1 din1 0 pwl(0 0 {pair-edge} 0 {pair} {vdd})
 * KLU instead of Sparse: each floating net of the metal fill couples many nets of the extracted
 * tile, and Sparse's factorization took 17 times as long for the same 350 time points (the first
 * 60 ns at tt, 525 s against 30 s). On the tile without fill both gave the same 12170 time
-* points and the same stored and dout waves to 0.1 mV. The largest time step is 0.2 ns; the
-* 0.1 ns edges of the sources are breakpoints.
+* points and the same stored and dout waves to 0.1 mV. The largest time step is 0.5 ns, for the
+* CI budget on two cores (design review R11): against the 0.2 ns of the .ci/run of d6a50ef, scratch
+* runs at every corner gave the same words and every crossing of dout and of the stored nodes
+* through VDD/2 within 0.12 ns, from about 1470 time points instead of 3220 (about 70 s of one core
+* against 102 s). The 0.1 ns edges of the sources are breakpoints.
 .option klu
-.tran 0.2n {2*pair}
+.tran 0.2n {2*pair} 0 0.5n
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -232,13 +233,12 @@ def test_tile_decks_hold_only_the_tile():
         assert deck_cells(bench)[1] == {"tile8x8"}
 
 
-@pytest.mark.parametrize("listed", BENCHES_RUN, ids=[listed["name"] for listed in BENCHES_RUN])
-def test_each_deck_runs_alone(listed, tmp_path, extracted_driver):
+def run_alone(listed, folder, netlists):
+    """Figures of one deck run at tt in its own folder with the extracted netlists of its instances, post included."""
     deck, instances = deck_cells(listed)
-
-    folder = tmp_path / listed["name"]
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join(extracted_driver[cell].read_text() for cell in sorted(instances)))
+    folder.mkdir(parents=True)
+    netlist = folder.parent / f"{listed['name']}.spice"
+    netlist.write_text("".join(netlists[cell].read_text() for cell in sorted(instances)))
     text = render_deck(deck, TT, None, models()).replace("$ROOT", str(ROOT))
     figures = run(text, netlist, folder)
     if "post" in listed:
@@ -250,6 +250,34 @@ def test_each_deck_runs_alone(listed, tmp_path, extracted_driver):
         for line in post.stdout.splitlines():
             match = FIGURE.match(line)
             figures[match[1]] = float(match[2])
+    return figures
+
+
+# the block decks take minutes each, so every deck runs at once on the cores given to the
+# tests, the longest first
+LONGEST = ["column_read", "column_write", "write_pulse_cal", "cal", "vmin", "wordline"]
+
+
+@pytest.fixture(scope="session")
+def decks_alone(tmp_path_factory, extracted_driver):
+    root = tmp_path_factory.mktemp("alone")
+    order = sorted(BENCHES_RUN, key=lambda listed: (listed["name"] not in LONGEST,
+                                                    LONGEST.index(listed["name"]) if listed["name"] in LONGEST else 0))
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        futures = {listed["name"]: pool.submit(run_alone, listed, root / listed["name"], extracted_driver)
+                   for listed in order}
+    results = {}
+    for name, future in futures.items():
+        error = future.exception()
+        results[name] = error if error is not None else future.result()
+    return results
+
+
+@pytest.mark.parametrize("listed", BENCHES_RUN, ids=[listed["name"] for listed in BENCHES_RUN])
+def test_each_deck_runs_alone(listed, decks_alone):
+    figures = decks_alone[listed["name"]]
+    if isinstance(figures, BaseException):
+        raise figures
 
     wanted = {row["figure"].split(".", 1)[1] for row in ROWS if row["figure"].split(".", 1)[0] == listed["name"]}
     wanted |= REPORTED.get(listed["name"], set())
