@@ -166,7 +166,12 @@ xc7_7 bl7 blb7 wlu cal3 vdd vss bitcell8t
 .ic v(xc7_7.dn)={vdd} v(xc7_7.dnb)=0
 * end of cell loads
 
-.tran 20p {stop}
+* The largest step is 0.15 ns in place of a fixed 20 ps, for the CI budget on two cores. In
+* scratch runs of signoff sim at every corner the counts and swings were the same and every time
+* within 0.04 ns, from 1187 time points instead of 8632 (58 s against 221 s at tt). With 0.2 ns,
+* precharge_off_ns and sense_ns at ff_hot moved by 0.05 ns. The 0.1 ns edges of the sources are
+* breakpoints.
+.tran 0.1n {stop} 0 0.15n
 
 .control
 set num_threads=1
