@@ -73,6 +73,12 @@ while probe < 8
   while test < 8
     let value = 1 - (test - 2 * floor(test / 2))
     let stop = 1.001e-6
+    * Hold, dummy read and read take stop/50 as their step, against stop/200 before, for the
+    * CI budget on two cores, and the write keeps stop/200, because its slow flips near vmin
+    * moved by up to 6 mV with the coarser step. In scratch runs of signoff sim every sample
+    * (8 at tt and ss_cold, 4 at ff_hot, sf and fs) gave the same vmin with both steps. One
+    * run took 25 s instead of 36 s at ss_cold and 26 to 29 s instead of 30 to 31 s at tt.
+    let points = 50
     alterparam one = $&value
     alterparam wl_factor = 0
     alterparam wl_width = 1
@@ -87,6 +93,8 @@ while probe < 8
     end
     if test >= 4 and test < 6
       let stop = 111.1e-9
+      * finer step for the write
+      let points = 200
       alterparam wl_factor = 1.3
       alterparam wl_width = 10n
       alterparam cal_factor = -0.9
@@ -105,7 +113,8 @@ while probe < 8
       alterparam bl_r = 1e18
     end
     reset
-    let step = stop / 200
+    * step from the point count of the test
+    let step = stop / points
     tran $&step $&stop
     let last = length(v(xs.dn)) - 1
     let high_node = v(xs.dn)[last]
