@@ -102,7 +102,11 @@ xc7_7 bl bl wl7 cal vdd vss bitcell8t
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 60n
+* The largest step is 0.1 ns in place of 20 ps, for the CI budget on two cores. In scratch runs
+* of signoff sim at every corner the boost and write errors agreed within 0.07 percentage points,
+* every level within 0.7 mV and the rise and kick within 0.006 ns, from 626 time points instead
+* of 3026 (9 s against 32 s at tt). With 0.2 ns the boost error at fs moved by 0.16 points.
+tran 0.1n 60n 0 0.1n
 wrdata wordline.txt v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(vppn) v(kick)
 .endc
 

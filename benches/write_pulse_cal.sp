@@ -173,7 +173,10 @@ set num_threads=1
 let shape = @vwr[pulse]
 let write_end = shape[2] + shape[3] + shape[5]
 let stop = write_end + 2n
-tran 20p $&stop
+* The driver's run takes the bisection's 0.5 ns step in place of 20 ps, for the CI budget on two
+* cores. In scratch runs of signoff sim at every corner the margin was the same and the CAL level
+* within 0.21 mV, from 127 time points instead of 2030. Most of the run is the eight probes.
+tran 0.5n $&stop 0 0.5n
 meas tran cal_level_v find v(cal0) at=$&write_end
 let shape[1] = 0
 alter @vwr[pulse] = [ $&shape ]
