@@ -136,10 +136,13 @@ missing part.
      - The extracted 16-cycle pattern at five corners may not fit 60 minutes of CI on 2
        cores.
      - minor
-     - The pattern bench is timed as soon as the tile exists and bounded to fit.
-     - The bench tile_smoke prints run_s, the time of one run of the extracted tile, at each
-       corner (row tile_smoke_time). The pattern bench and its CI wall time on 2 cores come
-       with the next step, listed as nousel:bench:pattern.
+     - The pattern runs at a largest step of 0.5 ns. The rest of CI did not fit either (4243 s
+       on two cores for the .ci/run of commit d6a50ef, before the pattern), so tile_smoke, the
+       column, driver and vmin benches take larger steps that give the same figures (N33, 8x8
+       tile, CI budget), and the decks of tests/test_benches.py run at once.
+     - Rows tile_smoke_time and pattern_time print the time of each run. .ci/run of commit
+       4c2c008 limited to two cores: 3761 s with a second limited run beside it for 50
+       minutes (8x8 tile, CI budget).
    * - R12
      - A column half-selected cell storing dn = 1 leaks dn down while rd holds CAL at VDD, and
        when CAL returns the latch decides on what is left of dn minus dnb. A matched cell at
@@ -516,4 +519,12 @@ missing part.
        extraction sees.
      - drc of tile8x8 with density = true in signoff/sram8t.toml; tests/test_fill.py; bench
        tile_smoke on the filled, extracted tile.
-
+   * - N33
+     - ngspice takes TSTEP as the largest step when a ``tran`` gives no TMAX, so ``tran 20p``
+       forced 20 ps steps through the whole runs of column_read, column_write, cal, wordline
+       and write_pulse_cal, up to 8632 time points where 1187 give the same figures, and CI
+       took 4243 s on two cores before the pattern was added.
+     - serious
+     - Each of these decks gives an explicit largest step, chosen from scratch runs at every
+       corner against the 20 ps runs, with the agreement written beside its ``tran`` line.
+     - 8x8 tile, CI budget; .ci/run limited to two cores.

@@ -408,3 +408,115 @@ makes: the stored level 20 ns after the pulse against column_write_stored, and t
 against column_read_swing. All access row 0, group 0 with the same phases. The step fails when
 a ratio leaves 0.75 to 1.33 or a figure is not positive, so a factor of 2 or a swapped bitline
 shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 12 12 16 16 12
+
+   * - corner
+     - errors
+     - flips
+     - swing (mV)
+     - first read (mV)
+     - slowest write (ns, cycle)
+     - slowest read (ns, cycle)
+     - run_s
+   * - tt
+     - 0
+     - 0
+     - 206.3
+     - 214.9
+     - 2.754 (13)
+     - 4.151 (14)
+     - 212.2
+   * - ss_cold
+     - 0
+     - 0
+     - 85.6
+     - 92.3
+     - 17.145 (13)
+     - 14.767 (14)
+     - 212.8
+   * - ff_hot
+     - 0
+     - 0
+     - 366.6
+     - 373.6
+     - 1.057 (8)
+     - 2.221 (14)
+     - 204.8
+   * - sf
+     - 0
+     - 0
+     - 182.8
+     - 190.2
+     - 3.056 (8)
+     - 4.190 (11)
+     - 193.6
+   * - fs
+     - 0
+     - 0
+     - 220.2
+     - 229.7
+     - 2.973 (13)
+     - 4.740 (14)
+     - 206.0
+
+The figures come from the .ci/run of commit 4c2c008 limited to two cores. Every write stores
+its word, every read returns it, and no cell of the tile changes where it should not, at every
+corner. Every written cell holds 600 mV between its nodes 20 ns after its pulse. The slowest
+write at SS -40 C (cycle 13, row 7, group 0) settles 17.1 ns after its wordline enable, 7 ns
+after the 10 ns pulse has ended, because the cell finishes its flip by itself once the wordline
+is low. The least swing at sae is 85.6 mV at SS -40 C against the 50 mV that the sense
+amplifier resolves. The cross-check in that run gave ratios of 1.000 (stored level) and 0.976
+(first read, 214.9 mV against 220.1 mV).
+
+CI budget
+---------
+
+CI must end within 60 minutes on a machine of two cores (design review R11). Before the
+pattern was added, the .ci/run of commit d6a50ef took 4243 s with every process limited to two
+cores of this machine (make test 727 s, make signoff 3487 s), so the pattern was not the only
+bench to be made cheaper. Five block benches forced 20 ps steps through their whole runs,
+because ngspice takes TSTEP as the largest step when no TMAX is given (design review N33).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 54
+
+   * - bench
+     - largest step
+     - agreement with the former step, scratch runs at every corner
+   * - pattern
+     - 0.5 ns (0.2 ns)
+     - same counts, stored levels within 2 uV, swing within 0.1 mV, times within 0.07 ns (tt
+       and ss_cold)
+   * - tile_smoke
+     - 0.5 ns (0.2 ns)
+     - same words, every crossing of dout and the stored nodes within 0.12 ns
+   * - column_read
+     - 0.15 ns (20 ps)
+     - same counts and swings, every time within 0.04 ns
+   * - column_write
+     - 0.2 ns (20 ps)
+     - same counts and stored levels, held_mv within 0.5 mV, drive_ns within 0.005 ns
+   * - cal
+     - 50 ps (20 ps)
+     - levels within 0.5 mV, settle error within 0.002 points, times within 0.004 ns
+   * - wordline
+     - 0.1 ns (20 ps)
+     - errors within 0.07 points, levels within 0.7 mV, times within 0.006 ns
+   * - write_pulse_cal, driver run
+     - 0.5 ns (20 ps)
+     - same margin, CAL level within 0.21 mV
+   * - vmin, hold, dummy read and read tests
+     - stop/50 (stop/200)
+     - every sample the same vmin (8 samples at tt and ss_cold, 4 elsewhere)
+
+Each deck gives its own agreement and time saved beside its ``tran`` line. The sense bench keeps
+its 200 ps, because with 0.3 ns its resolve time at FF 85 C moved by 3.5 % while every decision
+stayed the same. The decks that tests/test_benches.py runs alone now run at once on the cores
+given to the tests. With these changes the .ci/run of commit 4c2c008 took 3761 s limited to two
+cores (make test 308 s, make signoff 3416 s), with a second .ci/run limited to two other cores
+beside it for the first 50 minutes. Each of its simulations took about a third longer than in
+the run of d6a50ef, in which the other cores carried only single ngspice runs.

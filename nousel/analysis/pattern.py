@@ -7,14 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from nousel.analysis import snm
+from nousel.analysis import snm, tile
 from nousel.analysis.cal import crossing
 from nousel.analysis.column import HIGH, LOW, ColumnError, check_supply, logic, read_waves, settled
 from nousel.analysis.options import parser as options_parser
 from nousel.benches import pattern as bench
 
 TIME = "time"
-DECK = "run.sp"
 NS = 1e-9
 CELL = re.compile(r"xc(\d+)_(\d+)$")
 
@@ -269,18 +268,6 @@ def timing(waves, supply, pattern=bench.PATTERN, name="pattern"):
                   write=write, write_cycle=write_cycle, read=read, read_cycle=read_cycle)
 
 
-def run_seconds(folder):
-    """From the writing of the deck to the writing of its levels, in s."""
-    deck, data = Path(folder) / DECK, Path(folder) / bench.LEVELS
-    for path in (deck, data):
-        if not path.is_file():
-            raise PatternError(f"{path}: no such file, so the run time is unknown")
-    seconds = data.stat().st_mtime - deck.stat().st_mtime
-    if seconds < 0:
-        raise PatternError(f"{data} is older than {deck}")
-    return seconds
-
-
 def waves_of(path, pattern=bench.PATTERN):
     wanted = columns(pattern)
     lines = snm.text_lines(path, PatternError)
@@ -335,7 +322,7 @@ def main(arguments=None):
                       f"read_ns = {found.read / NS:.3f}",
                       f"read_cycle = {found.read_cycle}"]
         if folder is not None:
-            lines.append(f"run_s = {run_seconds(folder):.1f}")
+            lines.append(f"run_s = {tile.run_seconds(folder, bench.LEVELS):.1f}")
     except ColumnError as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1

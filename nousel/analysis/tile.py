@@ -136,9 +136,9 @@ def wrong_bits(cycle):
     return bin(cycle.expected ^ cycle.found).count("1")
 
 
-def run_seconds(folder):
-    """From the writing of the deck to the writing of its data, in s."""
-    deck, data = Path(folder) / DECK, Path(folder) / DATA
+def run_seconds(folder, name=DATA):
+    """From the writing of the deck to the writing of its data file NAME, in s."""
+    deck, data = Path(folder) / DECK, Path(folder) / name
     for path in (deck, data):
         if not path.is_file():
             raise TileError(f"{path}: no such file, so the run time is unknown")
