@@ -140,9 +140,9 @@ missing part.
        on two cores for the .ci/run of commit d6a50ef, before the pattern), so tile_smoke, the
        column, driver and vmin benches take larger steps that give the same figures (N33, 8x8
        tile, CI budget), and the decks of tests/test_benches.py run at once.
-     - Rows tile_smoke_time and pattern_time print the time of each run. .ci/run of commit
-       4c2c008 limited to two cores: 3761 s with a second limited run beside it for 50
-       minutes (8x8 tile, CI budget).
+     - Rows tile_smoke_time and pattern_time print the time of each run. The .ci/run of
+       commit 4c2c008 limited to two cores took 3702 s, 102 s over 60 minutes, so the budget
+       stays listed as nousel:unmet:ci_two_cores (8x8 tile, CI budget).
    * - R12
      - A column half-selected cell storing dn = 1 leaks dn down while rd holds CAL at VDD, and
        when CAL returns the latch decides on what is left of dn minus dnb. A matched cell at

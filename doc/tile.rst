@@ -516,7 +516,9 @@ because ngspice takes TSTEP as the largest step when no TMAX is given (design re
 Each deck gives its own agreement and time saved beside its ``tran`` line. The sense bench keeps
 its 200 ps, because with 0.3 ns its resolve time at FF 85 C moved by 3.5 % while every decision
 stayed the same. The decks that tests/test_benches.py runs alone now run at once on the cores
-given to the tests. With these changes the .ci/run of commit 4c2c008 took 3761 s limited to two
-cores (make test 308 s, make signoff 3416 s), with a second .ci/run limited to two other cores
-beside it for the first 50 minutes. Each of its simulations took about a third longer than in
-the run of d6a50ef, in which the other cores carried only single ngspice runs.
+given to the tests. With these changes the .ci/run of commit 4c2c008 took 3702 s limited to two
+cores with the machine otherwise idle (make test 282 s, make signoff 3385 s), 102 s over the
+budget, so the budget is not met yet (signoff/pending, nousel:unmet:ci_two_cores). In that run
+the five pattern runs took 216.2, 221.4, 224.4, 208.3 and 209.1 s (tt, ss_cold, ff_hot, sf, fs)
+and the bench sense took 205 runs of about 9 s, the largest share of make signoff. An earlier
+.ci/run of the same commit, with a second limited run beside it for 50 minutes, took 3761 s.

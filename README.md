@@ -72,7 +72,7 @@ Every bench prints more than its figure (the read benches the time to 50 mV and 
 
 ## Continuous integration
 
-`.ci/run` is the CI entry point. It installs the Debian packages it needs (make, ca-certificates, python3.11 and python3.11-venv), stops with the name of any preinstalled tool that is missing, runs `make`, `make test` and `make signoff`, prints the 6T against 8T comparison of that sign-off run (failing when a compared row is missing), compares one cycle of the pattern with the column benches of one cell in that run (`python -m nousel.crosscheck`, failing outside a ratio of 0.75 to 1.33 or on a missing figure), prints signoff/pending, and prints the wall time of each step and of the whole run. It exits non-zero when any step failed. Nothing is read from HOME, so the script passes with an empty one.
+`.ci/run` is the CI entry point. It installs the Debian packages it needs (make, ca-certificates, python3.11 and python3.11-venv), stops with the name of any preinstalled tool that is missing, runs `make`, `make test` and `make signoff`, prints the 6T against 8T comparison of that sign-off run (failing when a compared row is missing), compares one cycle of the pattern with the column benches of one cell in that run (`python -m nousel.crosscheck`, failing outside a ratio of 0.75 to 1.33 or on a missing figure), prints signoff/pending, and prints the wall time of each step and of the whole run. It exits non-zero when any step failed. Nothing is read from HOME, so the script passes with an empty one. CI must end within 60 minutes on a machine of two cores; doc/tile.rst (CI budget) gives the measured times and the simulation steps chosen for them.
 
 ## Tools
 
