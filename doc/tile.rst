@@ -462,7 +462,9 @@ shows.
      - 4.740 (14)
      - 206.0
 
-The figures come from the .ci/run of commit 4c2c008 limited to two cores. Every write stores
+The figures come from the first .ci/run of commit 4c2c008 limited to two cores (3761 s, CI
+budget); the run on an idle machine gave the same counts and run_s from 208.3 to 224.4 s.
+Every write stores
 its word, every read returns it, and no cell of the tile changes where it should not, at every
 corner. Every written cell holds 600 mV between its nodes 20 ns after its pulse. The slowest
 write at SS -40 C (cycle 13, row 7, group 0) settles 17.1 ns after its wordline enable, 7 ns
