@@ -81,7 +81,7 @@ Timing
 At 0.6 V and SS -40 C an NMOS carries 5.4 uA per um at full gate drive, so the logic of the
 driver takes several ns per stage there. The tile must therefore give the driver a setup time
 before the wordline pulse of a write, keep wr high to the end of that pulse, and hold col_en
-until the delayed phase has fallen.
+until the delayed phase has fallen and Msel of the group is off again.
 
 .. list-table::
    :header-rows: 1
@@ -91,9 +91,10 @@ until the delayed phase has fallen.
      - value
    * - write setup (wr rising to the start of the wordline pulse)
      - 26 ns, the bench's setup, set by SS -40 C
-   * - hold of col_en after wr falls (kick back at VDD)
-     - 7.1 ns
-   * - recovery after a write (Msel of the group off again), before the next wr
+   * - kick back through VDD/2 after wr falls through VDD/2
+     - 8.9 ns
+   * - hold of col_en after wr falls, and recovery before the next wr (Msel of the group off
+       again)
      - 39.2 ns
    * - read setup (rd rising to CAL at 0.9 VDD)
      - 15.4 ns
@@ -101,13 +102,16 @@ until the delayed phase has fallen.
      - 20.1 ns
 
 The write setup is the bench's, and the bench measures 22.6 ns from wr to the written CAL in its
-band at SS -40 C (row cal_setup, the .ci/run of commit f4cee6b, with every corner under Figures). The other
-values are SS -40 C figures of two scratch ngspice decks, one with a read alone and one with a
-write alone, run on the extracted driver and cells of the same run. At TT they are 9.0 ns after
-a write, 3.5 ns for the read setup and 5.3 ns after a read, and at FF 85 C 3.7, 1.5 and 2.4 ns.
-The bench cal starts its write 18 ns after its read ends, which leaves CAL at 206 mV when wr
-rises at SS -40 C (row cal_standby). Msel then shares that charge with vn before the kick, and
-the write still ends 4.8 % from -0.9 VDD there.
+band at SS -40 C (row cal_setup, the .ci/run of commit f4cee6b, with every corner under
+Figures). The kick return is kick_return_ns of the bench cal, from wr falling through VDD/2 to
+kick rising through VDD/2, in the .ci/run of commit 800d0dd (2.3 ns at tt and 1.0 ns at FF 85
+C). The bench pattern holds col_en at least 49 ns after wr falls, and no project run has tried a
+shorter hold. The other values are SS -40 C figures of two scratch ngspice decks, one with a
+read alone and one with a write alone, run on the extracted driver and cells of the .ci/run of
+commit f4cee6b. At TT they are 9.0 ns after a write, 3.5 ns for the read setup and 5.3 ns after
+a read, and at FF 85 C 3.7, 1.5 and 2.4 ns. The bench cal starts its write 18 ns after its read
+ends, which leaves CAL at 206 mV when wr rises at SS -40 C (row cal_standby). Msel then shares
+that charge with vn before the kick, and the write still ends 4.8 % from -0.9 VDD there.
 
 Circuit
 -------

@@ -166,8 +166,8 @@ column_read and column_write (signoff sim) on the extracted column of commit fd1
      - the bench raises sae 20 ns after the wordline (108.8 mV)
    * - sae high, dout settled
      - 13.7 ns
-     - scratch run of column_read with the amplifier of commit b5e89fe; sae stays high for
-       100 ns in the bench
+     - dout unloaded, as in the bench; dout slows with its load. Scratch run of column_read
+       with the amplifier of commit b5e89fe; sae stays high for 100 ns in the bench
    * - wr high, written bitline below the write level
      - 13.7 ns
      - the write pulse starts 26 ns after wr, the setup of the CAL driver
@@ -180,12 +180,13 @@ pulse. The written bitline is below the write level of the cell when the pulse s
 below it at every corner (fall_ns 0, against at most 2.5 ns), in scratch runs on the extracted
 column before commit fd1c4d1, whose write path is the same.
 
-The bench column_read reads both stored values of one cell of each bit, and reads right at
-every corner. The bench sense feeds 50 mV near ground to both sense amplifiers over 40 mismatch
+The bench column_read reads both stored values of one cell of each bit, and reads right at every
+corner. The bench sense feeds 50 mV near ground to both sense amplifiers over 40 mismatch
 samples, and no sample decides wrong at any corner. sae to dout takes 3.8 ns at tt and 13.7 ns
-at SS -40 C (column_read, sense_ns 3.816, 13.703, 1.814, 3.915 and 4.298 ns at tt, ss_cold,
-ff_hot, sf and fs), with 220.1, 109.9, 378.7, 194.7 and 237.6 mV between the data lines at sae,
-and column_write keeps fall_ns at 0 at every corner, in the .ci/run of commit 5730cad.
+at SS -40 C with dout unloaded, and longer with a load on dout (column_read, sense_ns 3.816,
+13.703, 1.814, 3.915 and 4.298 ns at tt, ss_cold, ff_hot, sf and fs), with 220.1, 109.9, 378.7,
+194.7 and 237.6 mV between the data lines at sae, and column_write keeps fall_ns at 0 at every
+corner, in the .ci/run of commit 5730cad.
 
 The first amplifier had its input pair, cross-coupled PMOS and tail in series. At SS -40 C both
 thresholds are near 0.5 V, so at 0.6 V the cross-coupled PMOS starved and the outputs stalled

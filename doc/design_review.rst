@@ -528,3 +528,9 @@ missing part.
      - Each of these decks gives an explicit largest step, chosen from scratch runs at every
        corner against the 20 ps runs, with the agreement written beside its ``tran`` line.
      - 8x8 tile, CI budget; .ci/run limited to two cores.
+   * - N34
+     - The documents gave a col_en hold shorter than the kick return, and no supply
+       tolerance, power-up wait or dout load.
+     - minor
+     - Stated in the documents; circuit unchanged.
+     - bench cal (kick_return_ns); scratch pattern run at 0.54 V.

@@ -65,6 +65,21 @@ Ports
      - supply
      - Metal4 bus lines at the left, 1 um wide
 
+Supply and power-up
+-------------------
+
+Every figure and timing table of the tile and its blocks holds at VDD = 0.6 V. At 0.54 V and SS
+-40 C the documented timing fails, writes do not store and reads return wrong data: a scratch
+run of the bench pattern with its supply at 0.54 V, on the extracted tile of the .ci/run of
+commit 800d0dd, counts 55 errors and 4 half-select flips, from a wrong dout in cycle 1 and an
+unwritten cell in cycle 2 on.
+
+After power-up, vn returns to ground only through Mclamp, which is slowest at SS -40 C. While
+VDD ramps, kick rises with it and lifts vn through Cb, and a write that starts before vn is back
+at ground gets a weak CAL and may not store. The first write must therefore wait until vn is
+back at ground. Every bench starts with VDD already at 0.6 V, so no project run has measured
+the power-up or this wait.
+
 Floorplan
 ---------
 

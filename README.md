@@ -1,6 +1,6 @@
 # Nousel
 
-Nousel is a Python library of layout primitives for the IHP SG13G2 process, built on the templates and grids of laygo2. Its first product is an 8T SRAM cell with a column-wise assist line (CAL) after "A Subthreshold 8T SRAM Cell with a Column-Wise Assist Line", section Proposed Subthreshold SRAM Bit-Cell, drawn with the thin-oxide devices sg13_lv_nmos and sg13_lv_pmos for a 0.6 V supply. A 6T cell is drawn as a reference with the same templates, grids and rules, so that the two can be compared in area and margin.
+Nousel is a Python library of layout primitives for the IHP SG13G2 process, built on the templates and grids of laygo2. Its first product is an 8T SRAM cell with a column-wise assist line (CAL) after "A Subthreshold 8T SRAM Cell with a Column-Wise Assist Line", section Proposed Subthreshold SRAM Bit-Cell, drawn with the thin-oxide devices sg13_lv_nmos and sg13_lv_pmos for a 0.6 V supply. Every figure and timing table holds at VDD = 0.6 V (the vmin row alone lowers the supply of the cell); at 0.54 V and SS -40 C the documented timing fails, writes do not store and reads return wrong data (8x8 tile, Supply and power-up). A 6T cell is drawn as a reference with the same templates, grids and rules, so that the two can be compared in area and margin.
 
 ## Building
 
